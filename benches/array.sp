@@ -1,0 +1,61 @@
+finassist array: checkerboard and inverse written to every row and read back, 50 MHz
+.param vdd=1.8
+.include ../cells/sram16x16.sp
+.include stimulus/array.sp
+.include macro_harness.sp
+.csparam period=20e-9 first=10e-9 vhalf={vdd/2}
+
+.tran 20p {stop_time} 0 100p
+
+.control
+save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7
+save xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save xmem.xcol$bit.xcore.xcell$row.q
+  end
+end
+run
+
+* READ DATA
+* Read access n of pass p is access 32p + 16 + n; Q is sampled late in that period.
+let read_errors = 0
+let stored_errors = 0
+foreach pass 0 1
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let sample = first + ($pass * 32 + 16 + $row + 0.9) * period
+    let written = first + ($pass * 32 + 16) * period - 0.5e-9
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let sum = $bit + $row + $pass
+      let want = 1 - sum + 2 * floor(sum / 2)
+      meas tran qread find v(q$bit) at=$&sample
+      if (qread gt vhalf) ne want
+        let read_errors = read_errors + 1
+      end
+      meas tran qcell find v(xmem.xcol$bit.xcore.xcell$row.q) at=$&written
+      if (qcell gt vhalf) ne want
+        let stored_errors = stored_errors + 1
+      end
+    end
+  end
+end
+
+* WORDLINE PULSES
+* Each row opens exactly four times: two writes and two reads.
+let extra_pulses = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let above = v(xmem.wl$row) gt vhalf
+  let count = length(above)
+  let rises = above[1,count-1] * (1 - above[0,count-2])
+  let pulses = mean(rises) * (count - 1)
+  let extra_pulses = extra_pulses + abs(pulses - 4)
+end
+
+let bit_errors = read_errors + stored_errors
+echo "read_errors = $&read_errors"
+echo "stored_errors = $&stored_errors"
+echo "wordline_extra_pulses = $&extra_pulses"
+echo "bit_errors = $&bit_errors"
+.endc
+.end
