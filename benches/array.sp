@@ -13,7 +13,7 @@ save xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7
 save xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save xmem.xcol$bit.xcore.xcell$row.q
+    save xmem.xcol{$bit}.xcore.xcell{$row}.q
   end
 end
 run
@@ -33,7 +33,7 @@ foreach pass 0 1
       if (qread gt vhalf) ne want
         let read_errors = read_errors + 1
       end
-      meas tran qcell find v(xmem.xcol$bit.xcore.xcell$row.q) at=$&written
+      meas tran qcell find v(xmem.xcol{$bit}.xcore.xcell{$row}.q) at=$&written
       if (qcell gt vhalf) ne want
         let stored_errors = stored_errors + 1
       end

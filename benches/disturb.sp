@@ -10,7 +10,7 @@ finassist disturb: fifteen rows hold 1 while row 0 takes eight boosted writes of
 .control
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save xmem.xcol$bit.xcore.xcell$row.q
+    save xmem.xcol{$bit}.xcore.xcell{$row}.q
   end
 end
 save xmem.bl15
@@ -21,8 +21,8 @@ let flips = 0
 let lowest_high_v = 10
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran low min v(xmem.xcol$bit.xcore.xcell$row.q) from=$&kicks to=$&kicks_end
-    meas tran final find v(xmem.xcol$bit.xcore.xcell$row.q) at=$&kicks_end
+    meas tran low min v(xmem.xcol{$bit}.xcore.xcell{$row}.q) from=$&kicks to=$&kicks_end
+    meas tran final find v(xmem.xcol{$bit}.xcore.xcell{$row}.q) at=$&kicks_end
     if final lt vhalf
       let flips = flips + 1
     end
