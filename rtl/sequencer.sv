@@ -1,27 +1,4 @@
 // Access sequencer: one SRAM access per clock period, its controls timed by a chain of kit delay cells.
-//
-// Two kit clock gates sample cen (and wen) while clk is low, as the dlclkp latch does: gclk_a pulses in
-// access cycles, gclk_w in write cycles. ga = gclk_a & rst_n feeds three dlygate4sd3_1 cells in a row,
-// whose outputs g1, g2, g3 are ga delayed one, two and three cells; nothing there moves without an
-// access. With D one cell and F the fall of clk, each control is one kit gate:
-//
-//   pre_b  high from the clk rise to F+3D           = (ga | g3) & rst_n
-//   we     high from the clk rise to F+2D (write)   = gclk_w & rst_n | g2 & wr_q
-//   wlen   high from D to F (write), D to 3D (read) = ga & g1 & (wr_q | !g3)
-//   sae    high from 2D to F (read)                 = ga & g2 & !wr_q
-//   boost  high from 3D to F+D (write with assist)  = g1 & g3 & bo_q
-//
-// No two clock inputs of a gate move together, and its register input (wr_q, bo_q) moves only just
-// after the rise of gclk_a, while a delayed tap that is still low holds the gate off; pre_b and we rise
-// with a gated clock itself. So no control can glitch. wr_q and bo_q are registered with the address,
-// so the assist of an access can't change under its open wordline. Each control gate is inverting and
-// drives a kit inverter sized for its estimated load. All registers reset asynchronously, and the gates
-// see rst_n (directly or through ga), so every output is idle while rst_n is low, whatever clk does.
-//
-// cen and wen are sampled at the rise of clk by the clock gates' latches; a, assist, wen and d by
-// registers on the gated clocks, one clock-gate delay later (0.3 ns at tt, 0.9 ns at ss 1.4 V -40 C):
-// hold them that long. The address registers sit on gclk_a rather than ga, so that al settles as
-// early as it can before wlen opens the row decoder one delay cell after the clock.
 
 module sequencer (
     input  logic        clk,
@@ -51,11 +28,11 @@ module sequencer (
     sky130_fd_sc_hd__and2_2   u_ga        (.A(gclk_a), .B(rst_n), .X(ga));
 
     // The delay chain.
-    logic g1, g2, g3, g3_n;
+    logic g1, g2, g3, g2_n;
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly1 (.A(ga), .X(g1));
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly2 (.A(g1), .X(g2));
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly3 (.A(g2), .X(g3));
-    sky130_fd_sc_hd__inv_1         u_g3n  (.A(g3), .Y(g3_n));
+    sky130_fd_sc_hd__inv_1         u_g2n  (.A(g2), .Y(g2_n));
 
     // Registers of the access: mode and address on every access, data on writes only.
     logic       wr_q, bo_q;
@@ -78,20 +55,29 @@ module sequencer (
         else        dl_q <= d;
     end
 
-    // One inverting gate for each control.
+    // One inverting gate for each control, with D one delay cell and F the fall of clk:
+    //   pre_b  clk rise to F+3D                  (ga | g3) & rst_n
+    //   we     clk rise to F+2D, writes          gclk_w & rst_n | g2 & wr_q
+    //   wlen   D to F on writes, D to 2D on reads ga & g1 & (wr_q | !g2)
+    //   sae    2D to F, reads                    ga & g2 & !wr_q
+    //   boost  3D to F+D, assisted writes        g1 & g3 & bo_q
+    // No two clock inputs of a gate move together, and wr_q and bo_q change only while a later tap
+    // still holds their gates off, so no control can glitch. A read closes its wordline as SAE
+    // rises: the decoder's fall delay leaves the cell on the bitline while the latch decides, and
+    // the bitline swing, which dominates read energy, stays near the sense margin.
     logic pre_n, we_n, wlen_n, sae_n, boost_n;
     sky130_fd_sc_hd__o21ai_2  u_pre   (.A1(ga), .A2(g3), .B1(rst_n), .Y(pre_n));
     sky130_fd_sc_hd__a22oi_2  u_we    (.A1(g2), .A2(wr_q), .B1(gclk_w), .B2(rst_n), .Y(we_n));
-    sky130_fd_sc_hd__o211ai_2 u_wlen  (.A1(wr_q), .A2(g3_n), .B1(g1), .C1(ga), .Y(wlen_n));
+    sky130_fd_sc_hd__o211ai_2 u_wlen  (.A1(wr_q), .A2(g2_n), .B1(g1), .C1(ga), .Y(wlen_n));
     sky130_fd_sc_hd__nand3b_2 u_sae   (.A_N(wr_q), .B(g2), .C(ga), .Y(sae_n));
     sky130_fd_sc_hd__nand3_2  u_boost (.A(bo_q), .B(g3), .C(g1), .Y(boost_n));
 
     // Line drivers, sized for the loads of sixteen columns (gates and wire, schematic estimate).
     // sae carries every sense amplifier's tail and reset gates, so it gets the largest inverter.
     sky130_fd_sc_hd__clkinv_8  u_drv_pre   (.A(pre_n),   .Y(pre_b));  // 46 fF
-    sky130_fd_sc_hd__clkinv_8  u_drv_we    (.A(we_n),    .Y(we));     // 59 fF
+    sky130_fd_sc_hd__clkinv_4  u_drv_we    (.A(we_n),    .Y(we));     // 59 fF, edge not critical
     sky130_fd_sc_hd__clkinv_16 u_drv_sae   (.A(sae_n),   .Y(sae));    // 220 fF
-    sky130_fd_sc_hd__clkinv_8  u_drv_boost (.A(boost_n), .Y(boost));  // 56 fF
+    sky130_fd_sc_hd__clkinv_4  u_drv_boost (.A(boost_n), .Y(boost));  // 56 fF, each write driver sharpens it
     sky130_fd_sc_hd__clkinv_8  u_drv_wlen  (.A(wlen_n),  .Y(wlen));   // 40 fF, the row decoder
 
     for (genvar i = 0; i < 4; i++) begin : g_al
