@@ -28,11 +28,11 @@ module sequencer (
     sky130_fd_sc_hd__and2_2   u_ga        (.A(gclk_a), .B(rst_n), .X(ga));
 
     // The delay chain.
-    logic g1, g2, g3, g2_n;
+    logic g1, g2, g3, g3_n;
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly1 (.A(ga), .X(g1));
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly2 (.A(g1), .X(g2));
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly3 (.A(g2), .X(g3));
-    sky130_fd_sc_hd__inv_1         u_g2n  (.A(g2), .Y(g2_n));
+    sky130_fd_sc_hd__inv_1         u_g3n  (.A(g3), .Y(g3_n));
 
     // Registers of the access: mode and address on every access, data on writes only.
     logic       wr_q, bo_q;
@@ -58,17 +58,16 @@ module sequencer (
     // One inverting gate for each control, with D one delay cell and F the fall of clk:
     //   pre_b  clk rise to F+3D                  (ga | g3) & rst_n
     //   we     clk rise to F+2D, writes          gclk_w & rst_n | g2 & wr_q
-    //   wlen   D to F on writes, D to 2D on reads ga & g1 & (wr_q | !g2)
+    //   wlen   D to F on writes, D to 3D on reads ga & g1 & (wr_q | !g3)
     //   sae    2D to F, reads                    ga & g2 & !wr_q
     //   boost  3D to F+D, assisted writes        g1 & g3 & bo_q
     // No two clock inputs of a gate move together, and wr_q and bo_q change only while a later tap
-    // still holds their gates off, so no control can glitch. A read closes its wordline as SAE
-    // rises: the decoder's fall delay leaves the cell on the bitline while the latch decides, and
-    // the bitline swing, which dominates read energy, stays near the sense margin.
+    // still holds their gates off, so no control can glitch. A read closes its wordline one cell
+    // after SAE. At tt the cell still discharges the bitline fully in that time.
     logic pre_n, we_n, wlen_n, sae_n, boost_n;
     sky130_fd_sc_hd__o21ai_2  u_pre   (.A1(ga), .A2(g3), .B1(rst_n), .Y(pre_n));
     sky130_fd_sc_hd__a22oi_2  u_we    (.A1(g2), .A2(wr_q), .B1(gclk_w), .B2(rst_n), .Y(we_n));
-    sky130_fd_sc_hd__o211ai_2 u_wlen  (.A1(wr_q), .A2(g2_n), .B1(g1), .C1(ga), .Y(wlen_n));
+    sky130_fd_sc_hd__o211ai_2 u_wlen  (.A1(wr_q), .A2(g3_n), .B1(g1), .C1(ga), .Y(wlen_n));
     sky130_fd_sc_hd__nand3b_2 u_sae   (.A_N(wr_q), .B(g2), .C(ga), .Y(sae_n));
     sky130_fd_sc_hd__nand3_2  u_boost (.A(bo_q), .B(g3), .C(g1), .Y(boost_n));
 
