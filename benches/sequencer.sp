@@ -79,31 +79,31 @@ xdut clk_i rst_i cen_i wen_i assist_i a0_i a1_i a2_i a3_i
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vseq 0 sequencer
 
 * Estimated loads: each control spans sixteen columns; wlen goes to the row decoder.
-cpre_b pre_b 0 120f
-cwe we 0 120f
-cboost boost 0 150f
-csae sae 0 120f
+cpre_b pre_b 0 46f
+cwe we 0 59f
+cboost boost 0 56f
+csae sae 0 220f
 cwlen wlen 0 40f
-cal0 al0 0 15f
-cal1 al1 0 15f
-cal2 al2 0 15f
-cal3 al3 0 15f
-cdl0 dl0 0 8f
-cdl1 dl1 0 8f
-cdl2 dl2 0 8f
-cdl3 dl3 0 8f
-cdl4 dl4 0 8f
-cdl5 dl5 0 8f
-cdl6 dl6 0 8f
-cdl7 dl7 0 8f
-cdl8 dl8 0 8f
-cdl9 dl9 0 8f
-cdl10 dl10 0 8f
-cdl11 dl11 0 8f
-cdl12 dl12 0 8f
-cdl13 dl13 0 8f
-cdl14 dl14 0 8f
-cdl15 dl15 0 8f
+cal0 al0 0 11f
+cal1 al1 0 11f
+cal2 al2 0 11f
+cal3 al3 0 11f
+cdl0 dl0 0 5f
+cdl1 dl1 0 5f
+cdl2 dl2 0 5f
+cdl3 dl3 0 5f
+cdl4 dl4 0 5f
+cdl5 dl5 0 5f
+cdl6 dl6 0 5f
+cdl7 dl7 0 5f
+cdl8 dl8 0 5f
+cdl9 dl9 0 5f
+cdl10 dl10 0 5f
+cdl11 dl11 0 5f
+cdl12 dl12 0 5f
+cdl13 dl13 0 5f
+cdl14 dl14 0 5f
+cdl15 dl15 0 5f
 
 .tran 10p {6*per}
 

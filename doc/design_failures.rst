@@ -52,4 +52,38 @@ by a decision of the opposite sign, so this residue is inside the measured sigma
 Supply current over its limit
 -----------------------------
 
-SUPPLY_CURRENT_NOTE
+The ``current`` bench at tt, alternating write and read at 100 MHz, gives 0.30 mA against the
+0.3 mA limit, where the plan's itemised budget was 0.22 mA. A run that integrated each block's
+supply over one access gave 3.45 pJ a write and 3.24 pJ a read for the sixteen columns, against
+the plan's 2.8 pJ and 0.7 pJ. Two items that the plan assumed do not hold at tt:
+
+- The cell pulls its bitline by 1.2 V within 0.5 ns (about 85 uA), so the read swing is nearly
+  full, not 0.3 V. The waveform of that run showed the low bitline at 0 V before the wordline
+  closed.
+- Each sense amplifier takes about 150 fJ a read, most of it the channel charge of the input quad
+  whose area the 12 mV offset limit sets, against 25 fJ in the budget.
+
+Three attempts were run, each with the ``current`` bench at tt:
+
+1. Line drivers sized for the real loads and no DL buffers: 0.320 mA to 0.304 mA. Kept.
+2. Input halves of the sense amplifier cut from 2.5/0.3 to 2.0/0.3, and clkinv_4 on WE and
+   BOOST: 0.302 mA, but the offset sigma rose from 9.35 to 10.5 mV over 40 samples. The drivers
+   were kept and the input quad restored.
+3. The read wordline closed as SAE rises rather than one cell later: 0.307 mA. The bitline still
+   discharged fully, so the change was reverted.
+
+The row stays on the pending list with its figure. The next step is a read wordline timed by a
+replica bitline, which limits the read swing at every corner, and a sense amplifier whose input
+drains are not reset to VDD on every read.
+
+Control edges slower than planned at ss_cold
+--------------------------------------------
+
+The plan asked for 10-90% edges under 0.3 ns at ss_cold on every control net that spans the
+sixteen columns. The ``sequencer`` bench at ss_cold, with the loads of the macro, gives 0.26 ns on
+PRE_B, 0.22 ns on WLEN, 0.52 ns on WE, 0.50 ns on BOOST and 0.56 ns on SAE. Larger drivers would
+cost supply current, which is already at its limit.
+
+Fix: none yet. WE and BOOST are not timing-critical, since each write driver buffers BOOST before
+the kick plate and WE rises a delay cell before the wordline. The slow SAE edge is inside the
+``access`` figure (1.26 ns at ss_cold against 4.0 ns).
