@@ -48,7 +48,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let above = v(xmem.wl$row) gt vhalf
   let count = length(above)
   let rises = above[1,count-1] * (1 - above[0,count-2])
-  let pulses = mean(rises) * (count - 1)
+  let pulses = floor(mean(rises) * (count - 1) + 0.5)
   let extra_pulses = extra_pulses + abs(pulses - 4)
 end
 
