@@ -35,8 +35,8 @@ each data bit a buffer. The real loads of sixteen columns are about 46 fF (PRE_B
 56 fF (BOOST) and 220 fF (SAE, which carries every sense amplifier's tail and reset gates). The
 oversized drivers took the macro to 0.320 mA in the ``current`` bench at tt.
 
-Fix: clkinv_8 on PRE_B and WLEN, clkinv_4 on WE and BOOST, clkinv_16 on SAE, and no buffer on DL.
-The same bench then gave 0.302 mA.
+Fix: clkinv_8 on PRE_B, WE, BOOST and WLEN, clkinv_16 on SAE, and no buffer on DL. The same
+bench then gave 0.3036 mA.
 
 Sense amplifier decision depending on the stored Q
 --------------------------------------------------
@@ -65,10 +65,12 @@ the plan's 2.8 pJ and 0.7 pJ. Two items that the plan assumed do not hold at tt:
 
 Three attempts were run, each with the ``current`` bench at tt:
 
-1. Line drivers sized for the real loads and no DL buffers: 0.320 mA to 0.304 mA. Kept.
+1. Line drivers sized for the real loads and no DL buffers: 0.320 mA to 0.3036 mA. Kept.
 2. Input halves of the sense amplifier cut from 2.5/0.3 to 2.0/0.3, and clkinv_4 on WE and
-   BOOST: 0.302 mA, but the offset sigma rose from 9.35 to 10.5 mV over 40 samples. The drivers
-   were kept and the input quad restored.
+   BOOST: 0.302 mA, but the offset sigma rose from 9.35 to 10.5 mV over 40 samples, so the input
+   quad was restored. With the quad restored and clkinv_4 kept, the sign-off run gave 0.307 mA:
+   the slower WE and BOOST edges cost more crowbar current in the sixteen columns' gates than the
+   smaller drivers save, so clkinv_8 is back on both.
 3. The read wordline closed as SAE rises rather than one cell later: 0.307 mA. The bitline still
    discharged fully, so the change was reverted.
 
@@ -76,14 +78,13 @@ The row stays on the pending list with its figure. The next step is a read wordl
 replica bitline, which limits the read swing at every corner, and a sense amplifier whose input
 drains are not reset to VDD on every read.
 
-Control edges slower than planned at ss_cold
---------------------------------------------
+SAE edge slower than planned at ss_cold
+---------------------------------------
 
 The plan asked for 10-90% edges under 0.3 ns at ss_cold on every control net that spans the
 sixteen columns. The ``sequencer`` bench at ss_cold, with the loads of the macro, gives 0.26 ns on
-PRE_B, 0.22 ns on WLEN, 0.52 ns on WE, 0.50 ns on BOOST and 0.56 ns on SAE. Larger drivers would
-cost supply current, which is already at its limit.
+PRE_B, 0.22 ns on WLEN, 0.30 ns on WE and BOOST, and 0.56 ns on SAE, whose 220 fF is driven by
+the kit's largest inverter (clkinv_16). A larger driver costs supply current, which is at its limit.
 
-Fix: none yet. WE and BOOST are not timing-critical, since each write driver buffers BOOST before
-the kick plate and WE rises a delay cell before the wordline. The slow SAE edge is inside the
-``access`` figure (1.26 ns at ss_cold against 4.0 ns).
+Fix: none yet. The slow SAE edge is inside the ``access`` figure (1.26 ns at ss_cold against
+4.0 ns), and the sense amplifiers decide correctly in every array run.

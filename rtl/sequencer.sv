@@ -74,9 +74,9 @@ module sequencer (
     // Line drivers, sized for the loads of sixteen columns (gates and wire, schematic estimate).
     // sae carries every sense amplifier's tail and reset gates, so it gets the largest inverter.
     sky130_fd_sc_hd__clkinv_8  u_drv_pre   (.A(pre_n),   .Y(pre_b));  // 46 fF
-    sky130_fd_sc_hd__clkinv_4  u_drv_we    (.A(we_n),    .Y(we));     // 59 fF, edge not critical
+    sky130_fd_sc_hd__clkinv_8  u_drv_we    (.A(we_n),    .Y(we));     // 59 fF
     sky130_fd_sc_hd__clkinv_16 u_drv_sae   (.A(sae_n),   .Y(sae));    // 220 fF
-    sky130_fd_sc_hd__clkinv_4  u_drv_boost (.A(boost_n), .Y(boost));  // 56 fF, each write driver sharpens it
+    sky130_fd_sc_hd__clkinv_8  u_drv_boost (.A(boost_n), .Y(boost));  // 56 fF
     sky130_fd_sc_hd__clkinv_8  u_drv_wlen  (.A(wlen_n),  .Y(wlen));   // 40 fF, the row decoder
 
     for (genvar i = 0; i < 4; i++) begin : g_al
