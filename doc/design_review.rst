@@ -23,21 +23,21 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
      - CLK is the access clock, short intervals come from kit delay cells, D is registered
        through a clock gate on writes only, and the read wordline closes one delay cell after
        SAE.
-     - ``current`` bench at tt with one supply source per block. STATUS_1
+     - ``current`` bench at tt with one supply source per block. Run: 0.3036 mA against 0.3 mA (sequencer 0.099, decoder 0.021, columns 0.184), not met and pending. The causes (full read swing at tt, sense amplifier energy) are in the design failure notes.
    * - 2
      - Posedge-to-negedge transfers and weak output drive of the sequencer overlap PRE_B and
        WE at ss_cold.
      - Blocks flow_setup_slack, risks patterns_1v4
      - One access clock, each output one gate on registered or delayed-clock inputs, and a
        kit buffer sized for each control net.
-     - ``sequencer`` bench at tt and ss_cold (edge order counted). STATUS_2 The OpenROAD flow
+     - ``sequencer`` bench at tt and ss_cold (edge order counted). Run: no misordered, missing or glitching edge at either corner. In the schematic each control net is one node with a load for each column, so the far column sees the same edge as the near one. At ss_cold PRE_B falls 0.89 ns after WE, so the two never overlap, and PRE_B, WE and BOOST have edges of 0.26 to 0.30 ns (SAE 0.56 ns). The OpenROAD flow
        is not built yet (pending).
    * - 3
      - A kick that follows VDD times one MIM cannot hold the boost window over the cap
        corners.
      - Blocks boost_window
      - The kick ratio is set MIM against MIM (Cb against Cg on NBL), ratio near 0.17.
-     - ``boost`` bench at every corner at 1.4 and 1.95 V. STATUS_3
+     - ``boost`` bench at every corner at 1.4 and 1.95 V. Run, met: -0.166 V (fs_cold, 1.4 V) to -0.267 V (sf_hot, 1.95 V). The shallow end is 16 mV inside the window on the schematic, short of the 25 mV that the plan asks of the drawn column.
    * - 4
      - Skew corners reversed, so neither the hardest write nor the weakest hold was run.
      - Degrades margin
@@ -62,7 +62,7 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
      - Array runs near signoff's 30 minute time-out, and CI over its time.
      - Degrades margin
      - The array bench sets minutes = 60, faults aim at short rows, CI uses ``-j 6``.
-     - Timed runs in doc/budgets.rst. STATUS_7
+     - Timed runs in the run time notes. Run: every array run took 18 to 21.4 min and 2.8 GB, the whole CI run 49 min. The disturb bench took 9 min against 5.
    * - 8
      - The offset budget left out the latch devices.
      - Risks sense_offset
@@ -74,7 +74,7 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
      - Minor
      - A word and its inverse are written to rows 0 and 15 and both are read, so every Q
        toggles. Bit 15 is the drawn column.
-     - ``access`` bench at ss_cold, -40 and 85 C, printing each bit's time. STATUS_9
+     - ``access`` bench at ss_cold, -40 and 85 C, printing each bit's time. Run, met: 1.18 ns at -40 C and 1.13 ns at 85 C, every bit within 3 ps of the others.
    * - 10
      - A floating high bitline is read down by a slow cell before the kick.
      - Blocks write_ber
@@ -90,12 +90,12 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
        scratch decoder run at ss_cold with both edges together opened 8 wrong rows, and none
        with the address 0.6 ns ahead.
      - ``array`` bench counts wordline pulses beyond the four that each row's accesses open
-       (project row wordline_pulses). STATUS_11
+       (project row wordline_pulses). Run, met: no extra pulse at any corner at 1.4 V.
    * - 12
      - The macro is never written and read at 1.95 V.
      - Degrades margin
      - A project row runs the array bench at ff_hot and sf_hot at their own 1.95 V.
-     - Project row patterns_1v95. STATUS_12
+     - Project row patterns_1v95. Run, met: 0 bit errors at ff_hot and sf_hot.
    * - 13
      - The model agreement is checked at a point the model was refitted to, not at its final
        failure point.

@@ -47,20 +47,23 @@ half of the clock.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), with the sequencer synthesised to
-kit cells and simulated as transistors. Each names the `signoff sim` bench and corner that made it.
-The full corner table of the last sign-off run is in build/signoff/finassist/spec/table.md after
-`make test`.
+kit cells and simulated as transistors. Each was made by `signoff run` in `make test` (the bench
+and corners are named in the last column), except the supply current, which is from `signoff sim
+signoff/finassist.toml current --corner tt` on the same netlist. The full corner table of a
+sign-off run is written to build/signoff/finassist/spec/table.md.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| typical_patterns | 0 bit errors | RESULT_TYP | array, tt 1.8 V |
-| patterns_1v4 | 0 bit errors | RESULT_1V4 | array, every corner at 1.4 V |
-| read_access | at most 4.0 ns | RESULT_ACCESS | access, ss_cold at -40 and 85 C |
-| boost_window | -0.40 to -0.15 V | RESULT_BOOST | boost, every corner at 1.4 and 1.95 V |
-| disturb_free | 0 flips | RESULT_DISTURB | disturb, ff_hot and sf_hot |
-| sense_offset | sigma at most 12 mV | RESULT_OFFSET | offset, tt, 40 mismatch samples |
-| supply_current | at most 0.3 mA | RESULT_CURRENT | current, tt, 100 MHz |
-| write_ber, mpfp_agreement, mc_is_agreement | | not built | error model pending |
+| typical_patterns | 0 bit errors | 0 | array, tt 1.8 V |
+| patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V |
+| read_access | at most 4.0 ns | 1.18 ns (-40 C), 1.13 ns (85 C) | access, ss_cold at -40 and 85 C |
+| boost_window | -0.40 to -0.15 V | -0.166 V (fs_cold, 1.4 V) to -0.267 V (sf_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V |
+| disturb_free | 0 flips | 0, lowest high node 1.950 V | disturb, ff_hot and sf_hot |
+| sense_offset | sigma at most 12 mV | 9.35 mV (mean -0.61 mV) | offset, tt, 40 mismatch samples |
+| supply_current | at most 0.3 mA | 0.304 mA, not met (sequencer 0.099, decoder 0.021, columns 0.184) | current, tt, 100 MHz |
+| wordline_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
+| patterns_1v95 (project row) | 0 bit errors | 0 | array, ff_hot and sf_hot at 1.95 V |
+| write_ber, mpfp_agreement, mc_is_agreement | | not built | the error model is still to come |
 
 Rows that are not met, and parts that are not built, are listed in signoff/pending.
 
