@@ -23,7 +23,7 @@ stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus
 
 typ: sequencer
-	signoff sim signoff/finassist.toml array --corner tt
+	signoff sim signoff/finassist.toml array --corner tt --at vdd=1.8
 
 test: sequencer
 	$(PYTHON) -m pytest -q tests
