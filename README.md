@@ -47,10 +47,9 @@ half of the clock.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), with the sequencer synthesised to
-kit cells and simulated as transistors. Each was made by `signoff run` in `make test` (the bench
-and corners are named in the last column), except the supply current, which is from `signoff sim
-signoff/finassist.toml current --corner tt` on the same netlist. The full corner table of a
-sign-off run is written to build/signoff/finassist/spec/table.md.
+kit cells and simulated as transistors. Each was made by `signoff run` in `make test` from a fresh
+clone (the bench and corners are named in the last column). The full corner table of a sign-off
+run is written to build/signoff/finassist/spec/table.md.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
