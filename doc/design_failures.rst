@@ -88,3 +88,14 @@ the kit's largest inverter (clkinv_16). A larger driver costs supply current, wh
 
 Fix: none yet. The slow SAE edge is inside the ``access`` figure (1.26 ns at ss_cold against
 4.0 ns), and the sense amplifiers decide correctly in every array run.
+
+Wordline wire counted twice
+---------------------------
+
+A read of the netlists after the sign-off run found the wordline wire in two places: the row
+decoder puts about 10 fF on each wordline, and each column adds 0.6 fF for its own segment, so
+the schematic carries about 20 fF of wire where about 10 fF is expected. The error makes the
+wordline edges slower than they will be, which is the safe side for every row run so far.
+
+Fix: to come with the drawn column, when its extracted segment replaces the column's estimate and
+the decoder keeps only the wire between it and bit 0.
