@@ -1,5 +1,8 @@
 import pathlib
+import re
 import sys
+
+import pytest
 
 sys.path.insert(0, "scripts")
 import make_stimulus as stimulus  # noqa: E402
@@ -35,3 +38,32 @@ def test_clock_has_one_rise_per_access():
     rises = [time for (time, level), (_, before) in zip(points[1:], points) if level and not before]
     assert rises == [10.0 + stimulus.EDGE_NS, 20.0 + stimulus.EDGE_NS]
     assert (15.0, 1) in points and (30.0, 1) in points
+
+
+def source_times(line):
+    """Times of one PWL source line, in ns."""
+    body = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return [float(token.rstrip("n")) for token in body[0::2]]
+
+
+def test_every_source_is_strictly_increasing():
+    for name, make in stimulus.BENCHES.items():
+        sources = [line for line in stimulus.deck_text(name, make()).splitlines() if line.startswith("V")]
+        assert len(sources) > 20, name
+        for line in sources:
+            times = source_times(line)
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), (name, line[:40])
+
+
+def test_late_edges_keep_their_width():
+    accesses = [stimulus.Access(20.0, True) for _ in range(60)]
+    edges, _, _ = stimulus.levels(accesses)
+    times = source_times(stimulus.pwl(stimulus.clock_points(accesses, edges)))
+    assert edges[-1] > 1000.0
+    assert times[-1] - times[-2] == pytest.approx(stimulus.EDGE_NS)
+    assert times[-3] - times[-4] == pytest.approx(stimulus.EDGE_NS)
+
+
+def test_garbled_time_is_refused():
+    with pytest.raises(ValueError):
+        source_times("Vx x 0 pwl(0n 0 1.0.0n {vdd})")
