@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus typ test clean
+.PHONY: all tables sequencer stimulus typ test crossings clean
 
 all: sequencer
 
@@ -29,6 +29,13 @@ test: sequencer
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config -j $(JOBS) || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# Block benches at the crossings of the specification's ranges, outside sign-off.
+CROSSINGS = ss_hot_1v4,ff_cold_1v95,ff_hot_1v4,sf_cold_1v4,fs_hot_1v95,ss_cold_cap_high,ff_hot_cap_low
+CROSSING_BENCHES = restore offset_latch decoder sequencer boost
+
+crossings: sequencer
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS)
 
 clean:
 	rm -rf build
