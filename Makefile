@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus typ test clean
+.PHONY: all tables sequencer stimulus layout typ test clean
 
 all: sequencer
 
@@ -21,6 +22,10 @@ build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/synth_sequencer.ys script
 
 stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus
+
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) scripts/column_layout.py build/layout/column.gds
 
 typ: sequencer
 	signoff sim signoff/finassist.toml array --corner tt --at vdd=1.8

@@ -1,0 +1,535 @@
+"""Draw one finassist column (sixteen bitcells, precharge, write driver with its MIMs, sense amplifier) as GDS."""
+
+import sys
+
+import klayout.db as db
+
+# SIZES
+# name: (type, drain, gate, source, w, l, fingers). Every entry matches its line in cells/.
+BITCELL = {
+    "PG1": ("n", "bl", "wl", "q", 0.42, 0.15, 1),
+    "PD1": ("n", "q", "qb", "vss", 0.84, 0.15, 1),
+    "PD2": ("n", "qb", "q", "vss", 0.84, 0.15, 1),
+    "PG2": ("n", "blb", "wl", "qb", 0.42, 0.15, 1),
+    "PU1": ("p", "q", "qb", "vdd", 0.42, 0.15, 1),
+    "PU2": ("p", "qb", "q", "vdd", 0.42, 0.15, 1),
+}
+PRECHARGE = {
+    "Mpre_bl": ("p", "bl", "pre_b", "vdd", 0.42, 0.15, 1),
+    "Meq": ("p", "bl", "pre_b", "blb", 0.42, 0.15, 1),
+    "Mpre_blb": ("p", "blb", "pre_b", "vdd", 0.42, 0.15, 1),
+}
+WRITE_DRIVER = {
+    "N1": ("n", "dinb", "din", "vss", 0.42, 0.15, 1),
+    "N2": ("n", "hold_bl", "we", "n2", 0.42, 0.15, 1),
+    "N3": ("n", "n2", "din", "vss", 0.42, 0.15, 1),
+    "N4": ("n", "hold_blb", "we", "n4", 0.42, 0.15, 1),
+    "N5": ("n", "n4", "dinb", "vss", 0.42, 0.15, 1),
+    "N6": ("n", "pull_blb", "hold_bl", "vss", 0.42, 0.15, 1),
+    "N7": ("n", "pull_bl", "hold_blb", "vss", 0.42, 0.15, 1),
+    "N8": ("n", "clamp_g", "boost", "vss", 0.42, 0.15, 1),
+    "N9": ("n", "kick_a", "boost", "vss", 0.42, 0.15, 1),
+    "N10": ("n", "kick_b", "kick_a", "vss", 0.42, 0.15, 1),
+    "N11": ("n", "plate", "kick_b", "vss", 1.0, 0.15, 1),
+    "CLAMP": ("n", "nbl", "clamp_g", "vss", 1.5, 0.15, 1),
+    "PD_BL": ("n", "bl", "pull_bl", "nbl", 1.0, 0.15, 1),
+    "PD_BLB": ("n", "blb", "pull_blb", "nbl", 1.0, 0.15, 1),
+    "P1": ("p", "dinb", "din", "vdd", 0.42, 0.15, 1),
+    "P2": ("p", "hold_bl", "we", "vdd", 0.42, 0.15, 1),
+    "P3": ("p", "hold_bl", "din", "vdd", 0.42, 0.15, 1),
+    "P4": ("p", "hold_blb", "we", "vdd", 0.42, 0.15, 1),
+    "P5": ("p", "hold_blb", "dinb", "vdd", 0.42, 0.15, 1),
+    "P6": ("p", "pull_blb", "hold_bl", "vdd", 0.84, 0.15, 1),
+    "P7": ("p", "pull_bl", "hold_blb", "vdd", 0.84, 0.15, 1),
+    "P8": ("p", "clamp_g", "boost", "vdd", 0.84, 0.15, 1),
+    "P9": ("p", "kick_a", "boost", "vdd", 0.42, 0.15, 1),
+    "P10": ("p", "kick_b", "kick_a", "vdd", 0.84, 0.15, 1),
+    "P11": ("p", "plate", "kick_b", "vdd", 1.0, 0.15, 1),
+    "PH_BL": ("p", "bl", "hold_bl", "vdd", 0.84, 0.15, 1),
+    "PH_BLB": ("p", "blb", "hold_blb", "vdd", 0.84, 0.15, 1),
+}
+MIM_CB = (2.93, 2.93)  # plate (capm) over nbl (metal 3)
+MIM_CG = (5.33, 5.33)  # nbl (capm) over vss (metal 3)
+SENSE_AMP = {
+    "TAIL": ("n", "tail", "sae", "vss", 1.5, 0.15, 1),
+    "IN1A": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
+    "IN1B": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
+    "IN2A": ("n", "reset_drain", "blb", "tail", 2.5, 0.3, 1),
+    "IN2B": ("n", "reset_drain", "blb", "tail", 2.5, 0.3, 1),
+    "LN1": ("n", "set_b", "reset_b", "set_drain", 4.0, 0.15, 2),
+    "LN2": ("n", "reset_b", "set_b", "reset_drain", 4.0, 0.15, 2),
+    "LP1": ("p", "set_b", "reset_b", "vdd", 1.0, 0.15, 1),
+    "LP2": ("p", "reset_b", "set_b", "vdd", 1.0, 0.15, 1),
+    "RO1": ("p", "set_b", "sae", "vdd", 0.42, 0.15, 1),
+    "RO2": ("p", "reset_b", "sae", "vdd", 0.42, 0.15, 1),
+    "RI1": ("p", "set_drain", "sae", "vdd", 0.42, 0.15, 1),
+    "RI2": ("p", "reset_drain", "sae", "vdd", 0.42, 0.15, 1),
+    "SP1": ("p", "hold", "set_b", "vdd", 0.64, 0.15, 1),
+    "SP2": ("p", "hold", "hold_b", "vdd", 0.42, 0.15, 1),
+    "SN1": ("n", "hold_stack", "set_b", "vss", 0.64, 0.15, 1),
+    "SN2": ("n", "hold", "hold_b", "hold_stack", 0.64, 0.15, 1),
+    "SP3": ("p", "hold_b", "reset_b", "vdd", 0.64, 0.15, 1),
+    "SP4": ("p", "hold_b", "hold", "vdd", 0.42, 0.15, 1),
+    "SN3": ("n", "hold_b_stack", "reset_b", "vss", 0.64, 0.15, 1),
+    "SN4": ("n", "hold_b", "hold", "hold_b_stack", 0.64, 0.15, 1),
+    "QP": ("p", "q", "hold_b", "vdd", 2.0, 0.15, 1),
+    "QN": ("n", "q", "hold_b", "vss", 0.84, 0.15, 1),
+}
+DUMMY = ("n", "vss", "vss", "vss", 2.5, 0.3, 1)  # input quad end dummy
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li1": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+# GEOMETRY
+PITCH = 7.2  # column width, set by a write-driver row of five devices and a tap
+TRACK = 0.5  # metal 1 track pitch in a channel
+CONTACT = 0.17
+GATE_GAP = 0.12  # diffusion contact to gate edge
+DIFF_END = 0.08  # diffusion beyond its outer contact
+DEVICE_GAP = 0.3
+TAP_GAP = 0.35
+TAP = 0.41
+EDGE = 0.35  # keep-out at the column's sides, so neighbouring columns abut
+SLOT_PITCH = 0.4
+SLOTS = [PITCH / 2 + SLOT_PITCH * k for k in range(-8, 9)]
+GLOBAL_SLOTS = {"vss": 0.6, "bl": 1.6, "blb": 5.6, "vdd": 6.6}  # bitlines symmetric about the centre
+KICK_SLOTS = {"plate": 1.1, "nbl": 6.1}
+CELL_HEIGHT = 3.05
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+        self.spans = {}
+
+    def reach(self, net, low, high):
+        """Record how far a rail must run to meet this net's tracks."""
+        old = self.spans.get(net, (low, high))
+        self.spans[net] = (min(old[0], low), max(old[1], high))
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# PRIMITIVES
+
+def transistor(canvas, x, base, direction, kind, drain, gate, source, w, l, fingers):
+    """Draw one device from x along the row; return its right edge and terminals (net, x, y, facing)."""
+    finger_w = w / fingers
+    contacts = fingers + 1
+    width = 2 * (DIFF_END + CONTACT + GATE_GAP) + fingers * l + (contacts - 2) * (CONTACT + 2 * GATE_GAP)
+    far = base + direction * finger_w
+    canvas.box("diff", x, base, x + width, far)
+
+    terminals = []
+    count = max(1, int((finger_w - 0.12 - CONTACT) / 0.34) + 1)
+    span = (count - 1) * 0.34
+    middle = base + direction * finger_w / 2
+    cx = x + DIFF_END + CONTACT / 2
+    for index in range(contacts):
+        for k in range(count):
+            canvas.square("licon", cx, middle - span / 2 + k * 0.34, CONTACT)
+        near_y = middle - direction * (span / 2 + CONTACT / 2 + 0.08)
+        terminals.append((source if index % 2 == 0 else drain, cx, near_y, direction))
+        if index < fingers:
+            gx = cx + CONTACT / 2 + GATE_GAP + l / 2
+            canvas.box("poly", gx - l / 2, far + direction * 0.13, gx + l / 2, base - direction * 0.22)
+            pad_y = base - direction * 0.385
+            canvas.square("poly", gx, pad_y, 0.33)
+            canvas.square("licon", gx, pad_y, CONTACT)
+            terminals.append((gate, gx, pad_y + direction * (CONTACT / 2 + 0.08), -direction))
+            cx = gx + l / 2 + GATE_GAP + CONTACT / 2
+    return x + width, terminals
+
+
+def tap(canvas, x, base, direction, net):
+    canvas.box("tap", x, base, x + TAP, base + direction * TAP)
+    cy = base + direction * TAP / 2
+    canvas.square("licon", x + TAP / 2, cy, CONTACT)
+    return x + TAP, [(net, x + TAP / 2, cy - direction * (CONTACT / 2 + 0.08), direction)]
+
+
+def via1(canvas, x, y):
+    canvas.square("via", x, y, 0.15)
+
+
+def stub(canvas, x, y_from, y_to):
+    """A local interconnect strap from a contact to its track, landing on metal 1."""
+    canvas.box("li1", x - CONTACT / 2, y_from, x + CONTACT / 2, y_to + (0.165 if y_to > y_from else -0.165))
+    canvas.square("mcon", x, y_to, CONTACT)
+
+
+# BLOCKS
+
+def device_width(entry):
+    fingers, length = entry[6], entry[5]
+    return 2 * (DIFF_END + CONTACT + GATE_GAP) + fingers * length + (fingers - 1) * (CONTACT + 2 * GATE_GAP)
+
+
+class Block:
+    """Rows of devices, each between a gate channel and a diffusion channel of metal 1 tracks."""
+
+    def __init__(self, canvas, y, ports, pinned=None):
+        self.canvas = canvas
+        self.start = y
+        self.y = y
+        self.ports = ports
+        self.pinned = pinned or {}
+        self.tracks = {}  # (net, track y) -> strap x positions
+
+    def order(self, net):
+        return (0 if net in self.ports else 1, net)
+
+    def row(self, kind, names, devices, gates_down, with_tap=True):
+        canvas = self.canvas
+        entries = [devices.get(name, DUMMY) for name in names]
+        row_w = sum(device_width(e) for e in entries) + DEVICE_GAP * (len(names) - 1)
+        if with_tap:
+            row_w += TAP + TAP_GAP
+        if row_w > PITCH - 2 * EDGE:
+            raise RuntimeError(f"row {names} is {row_w:.2f} um wide")
+        tallest = max(e[4] / e[6] for e in entries)
+        rail = "vss" if kind == "n" else "vdd"
+
+        # channels and rows
+        gate_nets = sorted({e[2] for e in entries}, key=self.order)
+        diff_nets = sorted({n for e in entries for n in (e[1], e[3])} | {rail}, key=self.order)
+        below, above = (gate_nets, diff_nets) if gates_down else (diff_nets, gate_nets)
+        bottom = self.y
+        below_y = {net: bottom + 0.35 + i * TRACK for i, net in enumerate(below)}
+        edge = bottom + 0.35 + (len(below) - 1) * TRACK + 0.13
+        if gates_down:
+            direction = 1
+            base = edge + 0.75
+            top = base + tallest
+        else:
+            direction = -1
+            base = edge + 0.45 + tallest
+            top = base + 0.55
+        above_y = {net: top + 0.63 + i * TRACK for i, net in enumerate(above)}
+        self.y = top + 0.63 + (len(above) - 1) * TRACK + 0.35
+
+        # devices
+        terminals = []
+        x = (PITCH - row_w) / 2
+        if with_tap:
+            tap_left = x
+            x, found = tap(canvas, x, base, direction, rail)
+            terminals += found
+            split = x + TAP_GAP / 2
+            x += TAP_GAP
+        diff_left = x
+        for name, entry in zip(names, entries):
+            x, found = transistor(canvas, x, base, direction, *entry)
+            terminals += found
+            x += DEVICE_GAP
+        diff_right = x - DEVICE_GAP
+
+        # implants and well
+        implant, other = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+        far = base + direction * tallest
+        low = split if with_tap else diff_left - 0.13
+        canvas.box(implant, low, base - direction * 0.13, diff_right + 0.13, far + direction * 0.13)
+        if with_tap:
+            canvas.box(other, tap_left - 0.13, base - direction * 0.13, split, base + direction * (TAP + 0.13))
+        if kind == "p":
+            canvas.box("nwell", 0, bottom, PITCH, self.y)
+        pad = base - direction * 0.385
+        canvas.box("npc", diff_left, pad - 0.185, diff_right, pad + 0.185)
+
+        # straps
+        for net, tx, ty, facing in terminals:
+            track_y = above_y[net] if facing > 0 else below_y[net]
+            stub(canvas, tx, ty, track_y)
+            self.tracks.setdefault((net, track_y), []).append(tx)
+
+    def finish(self):
+        """Metal 1 tracks, and metal 2 risers joining the tracks of one net."""
+        canvas = self.canvas
+        by_net = {}
+        for (net, track_y), xs in self.tracks.items():
+            by_net.setdefault(net, []).append((track_y, xs))
+        taken = set(GLOBAL_SLOTS.values()) | set(self.pinned.values())
+        free = [s for s in SLOTS if min(abs(s - t) for t in taken) > 0.39 and EDGE < s < PITCH - EDGE]
+        free.sort(key=lambda s: abs(s - PITCH / 2))  # away from the bitlines first
+        used = {}
+        for net in sorted(by_net, key=self.order):
+            rows = sorted(by_net[net])
+            low, high = rows[0][0], rows[-1][0]
+            riser = GLOBAL_SLOTS.get(net)
+            if net in GLOBAL_SLOTS:
+                canvas.reach(net, low, high)
+            if net in self.pinned:
+                # the kick nets leave the block downwards on metal 3
+                riser = self.pinned[net]
+                canvas.box("met2", riser - 0.15, self.start + 0.1, riser + 0.15, high + 0.16)
+                canvas.square("via2", riser, self.start + 0.3, 0.2)
+            elif riser is None and len(rows) > 1:
+                for slot in free:
+                    if all(high + 0.6 < a or low - 0.6 > b for a, b in used.get(slot, [])):
+                        riser = slot
+                        used.setdefault(slot, []).append((low, high))
+                        break
+                else:
+                    raise RuntimeError(f"no riser slot for {net}")
+                canvas.box("met2", riser - 0.13, low - 0.16, riser + 0.13, high + 0.16)
+            for track_y, xs in rows:
+                span = xs + ([riser] if riser is not None else [])
+                if net in self.ports and net not in GLOBAL_SLOTS:
+                    x1, x2 = 0, PITCH
+                else:
+                    x1, x2 = min(span) - 0.2, max(span) + 0.2
+                    if x2 - x1 < 0.6:
+                        x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+                canvas.box("met1", x1, track_y - 0.13, x2, track_y + 0.13)
+                if riser is not None:
+                    via1(canvas, riser, track_y)
+            if net in self.ports and net not in GLOBAL_SLOTS:
+                canvas.label("met1_label", net, 0.2, rows[0][0])
+        return self.y
+
+
+def contact(canvas, x, y, layers):
+    """A stack of cuts at one point, from licon up; each metal gets a pad that meets its minimum area."""
+    for layer in layers:
+        if layer == "licon":
+            canvas.square("licon", x, y, CONTACT)
+        elif layer == "mcon":
+            canvas.square("mcon", x, y, CONTACT)
+            canvas.box("met1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+        elif layer == "via":
+            canvas.square("via", x, y, 0.15)
+            canvas.box("met2", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
+
+def bitcell(canvas, y, index):
+    """A thin cell: NMOS stripes under the bitlines, both PMOS in a well stripe between them."""
+    left, right = GLOBAL_SLOTS["bl"], GLOBAL_SLOTS["blb"]
+    pu_left, pu_right = PITCH / 2 - 0.7, PITCH / 2 + 0.7
+    w_pg, l_pg = BITCELL["PG1"][4], BITCELL["PG1"][5]
+    w_pd, l_pd = BITCELL["PD1"][4], BITCELL["PD1"][5]
+    w_pu = BITCELL["PU1"][4]
+
+    # rows of the cell
+    wordline = y + 0.25
+    bitline = y + 0.75
+    access = (bitline + 0.085 + GATE_GAP, bitline + 0.085 + GATE_GAP + l_pg)
+    storage = access[1] + 0.285  # leaves room between the wordline strap and the storage strap
+    driver = (storage + 0.255, storage + 0.255 + l_pd)  # the wide pull-down diffusion starts 0.25 um ahead of its gate
+    rail = driver[1] + 0.205
+    supply = rail + 0.58
+    access_mid = sum(access) / 2
+    driver_mid = sum(driver) / 2
+
+    # diffusion
+    bottom, top = bitline - 0.145, rail + 0.145
+    for x in (left, right):
+        canvas.box("diff", x - w_pg / 2, bottom, x + w_pg / 2, storage)
+        canvas.box("diff", x - w_pd / 2, storage, x + w_pd / 2, top)
+        canvas.box("nsdm", x - w_pd / 2 - 0.13, bottom - 0.13, x + w_pd / 2 + 0.13, top + 0.13)
+    for x in (pu_left, pu_right):
+        canvas.box("diff", x - w_pu / 2, storage - 0.145, x + w_pu / 2, top)
+    canvas.box("psdm", pu_left - w_pu / 2 - 0.13, storage - 0.275, pu_right + w_pu / 2 + 0.13, top + 0.13)
+
+    # gates
+    for x, pad_x in ((left, left + 0.75), (right, right - 0.75)):
+        canvas.box("poly", min(pad_x, x - w_pg / 2 - 0.13), access[0], max(pad_x, x + w_pg / 2 + 0.13), access[1])
+        canvas.square("poly", pad_x, access_mid, 0.33)
+        canvas.square("licon", pad_x, access_mid, CONTACT)
+        canvas.square("npc", pad_x, access_mid, 0.37)
+        canvas.box("li1", pad_x - 0.165, wordline - 0.165, pad_x + 0.165, access_mid + 0.085)
+        contact(canvas, pad_x, wordline, ["mcon"])
+    pad_qb, pad_q = left - 0.85, PITCH / 2 + 0.05
+    canvas.box("poly", pad_qb, driver[0], pu_left + w_pu / 2 + 0.13, driver[1])
+    canvas.box("poly", pad_q, driver[0], right + w_pd / 2 + 0.13, driver[1])
+    for pad_x in (pad_qb, pad_q):
+        canvas.square("poly", pad_x, driver_mid, 0.33)
+        canvas.square("licon", pad_x, driver_mid, CONTACT)
+        canvas.square("npc", pad_x, driver_mid, 0.37)
+
+    # bitline contacts
+    canvas.reach("bl", bitline, bitline)
+    canvas.reach("blb", bitline, bitline)
+    for x in (left, right):
+        canvas.square("licon", x, bitline, CONTACT)
+        canvas.box("li1", x - 0.085, bitline - 0.165, x + 0.085, bitline + 0.165)
+        contact(canvas, x, bitline, ["mcon", "via"])
+
+    # storage nodes: q on local interconnect, qb crosses over it on metal 1
+    for x in (left, right, pu_left, pu_right):
+        canvas.square("licon", x, storage, CONTACT)
+    canvas.box("li1", left - 0.165, storage - 0.085, pad_q + 0.085, storage + 0.085)
+    canvas.box("li1", pad_q - 0.085, storage - 0.085, pad_q + 0.085, driver_mid + 0.165)
+    canvas.box("li1", pu_right - 0.165, storage - 0.085, right + 0.165, storage + 0.085)
+    canvas.box("li1", pad_qb - 0.085, storage - 0.085, pad_qb + 0.085, driver_mid + 0.165)
+    cross = right - 0.9
+    canvas.square("mcon", cross, storage, CONTACT)
+    canvas.square("mcon", pad_qb, storage, CONTACT)
+    canvas.box("met1", pad_qb - 0.15, storage - 0.13, cross + 0.15, storage + 0.13)
+
+    # ground: both pull-downs and a substrate tap under the vss rail
+    vss_x = GLOBAL_SLOTS["vss"]
+    for x in (left, right):
+        canvas.square("licon", x, rail, CONTACT)
+        canvas.box("li1", x - 0.085, rail - 0.165, x + 0.085, rail + 0.165)
+        canvas.square("mcon", x, rail, CONTACT)
+    far_tap = right + 0.85
+    canvas.box("met1", vss_x - 0.2, rail - 0.13, far_tap + 0.15, rail + 0.13)
+    canvas.square("via", vss_x, rail, 0.15)
+    for x in (vss_x, far_tap):
+        canvas.square("tap", x, bitline, TAP)
+        canvas.square("psdm", x, bitline, TAP + 0.26)
+        canvas.square("licon", x, bitline, CONTACT)
+    canvas.box("li1", vss_x - 0.085, bitline - 0.165, vss_x + 0.085, bitline + 0.165)
+    contact(canvas, vss_x, bitline, ["mcon", "via"])
+    canvas.box("li1", far_tap - 0.085, bitline - 0.165, far_tap + 0.085, rail + 0.165)
+    canvas.square("mcon", far_tap, rail, CONTACT)
+
+    # supply: both pull-ups and a well tap
+    vdd_x = GLOBAL_SLOTS["vdd"]
+    for x in (pu_left, pu_right):
+        canvas.square("licon", x, rail, CONTACT)
+        canvas.box("li1", x - 0.085, rail - 0.165, x + 0.085, supply + 0.165)
+        canvas.square("mcon", x, supply, CONTACT)
+    well_tap = supply + 0.05
+    canvas.square("tap", PITCH / 2, well_tap, TAP)
+    canvas.square("nsdm", PITCH / 2, well_tap, TAP + 0.26)
+    canvas.square("licon", PITCH / 2, well_tap, CONTACT)
+    canvas.box("li1", PITCH / 2 - 0.085, supply - 0.165, PITCH / 2 + 0.085, well_tap + 0.165)
+    canvas.square("mcon", PITCH / 2, supply, CONTACT)
+    canvas.box("met1", pu_left - 0.15, supply - 0.13, vdd_x + 0.2, supply + 0.13)
+    canvas.square("via", vdd_x, supply, 0.15)
+
+    # wordline
+    canvas.box("met1", 0, wordline - 0.13, PITCH, wordline + 0.13)
+    canvas.label("met1_label", "wl%d" % index, 0.2, wordline)
+    return y + CELL_HEIGHT
+
+
+def precharge(canvas, y):
+    block = Block(canvas, y, {"pre_b", "bl", "blb", "vdd", "vss"})
+    block.row("p", ["Mpre_bl", "Meq", "Mpre_blb"], PRECHARGE, gates_down=False)
+    return block.finish()
+
+
+def write_driver(canvas, y):
+    block = Block(canvas, y, {"we", "boost", "din", "bl", "blb", "vdd", "vss"}, pinned=KICK_SLOTS)
+    block.row("n", ["N11", "CLAMP", "PD_BL", "PD_BLB"], WRITE_DRIVER, gates_down=True)
+    block.row("p", ["P11", "PH_BL", "PH_BLB"], WRITE_DRIVER, gates_down=False)
+    block.row("p", ["P6", "P7", "P8", "P9", "P10"], WRITE_DRIVER, gates_down=False)
+    block.row("n", ["N6", "N7", "N8", "N9", "N10"], WRITE_DRIVER, gates_down=True)
+    block.row("n", ["N1", "N2", "N3", "N4", "N5"], WRITE_DRIVER, gates_down=True)
+    block.row("p", ["P1", "P2", "P3", "P4", "P5"], WRITE_DRIVER, gates_down=False)
+    return block.finish()
+
+
+def sense_amp(canvas, y):
+    block = Block(canvas, y, {"sae", "q", "bl", "blb", "vdd", "vss"})
+    block.row("p", ["SP3", "SP4", "QP"], SENSE_AMP, gates_down=False)
+    block.row("p", ["RI1", "RI2", "SP1", "SP2"], SENSE_AMP, gates_down=False)
+    block.row("p", ["LP1", "LP2", "RO1", "RO2"], SENSE_AMP, gates_down=False)
+    block.row("n", ["SN1", "SN2", "SN3", "SN4"], SENSE_AMP, gates_down=True)
+    block.row("n", ["TAIL", "LN1", "LN2", "QN"], SENSE_AMP, gates_down=True, with_tap=False)
+
+    # input pair as a 2x2 cross next to the bitlines, a dummy at each end of both rows
+    block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True)
+    block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True)
+    return block.finish()
+
+
+def via3_array(canvas, x1, y1, x2, y2):
+    count_x = max(1, int((x2 - x1 - 0.2) / 0.4) + 1)
+    count_y = max(1, int((y2 - y1 - 0.2) / 0.4) + 1)
+    x0 = (x1 + x2) / 2 - (count_x - 1) * 0.2
+    y0 = (y1 + y2) / 2 - (count_y - 1) * 0.2
+    for i in range(count_x):
+        for j in range(count_y):
+            canvas.square("via3", x0 + 0.4 * i, y0 + 0.4 * j, 0.2)
+
+
+def capacitors(canvas, driver_bottom):
+    """Cb and Cg on metal 3 and 4 over the last cells, fed from the driver's kick nets above them."""
+    landing = driver_bottom + 0.3
+    plate_x, nbl_x = KICK_SLOTS["plate"], KICK_SLOTS["nbl"]
+
+    # plate: Cb top plate, up on metal 4 to a metal 3 island under the driver
+    canvas.box("met3", plate_x - 0.3, landing - 0.8, plate_x + 0.3, landing + 0.3)
+    canvas.square("via3", plate_x, landing - 0.5, 0.2)
+    cb_w, cb_l = MIM_CB
+    cb_top = landing - 2.5  # the island keeps 1.34 um from every capacitor
+    cb_bottom = cb_top - cb_l
+    canvas.box("met4", plate_x - 0.3, cb_top - 0.1, plate_x + 0.3, landing - 0.2)
+    canvas.box("capm", 0.6, cb_bottom, 0.6 + cb_w, cb_top)
+    canvas.box("met4", 0.6, cb_bottom, 0.6 + cb_w, cb_top)
+    via3_array(canvas, 0.74, cb_bottom + 0.14, 0.46 + cb_w, cb_top - 0.14)
+
+    # nbl: Cb bottom plate, up on metal 3 to the driver
+    canvas.box("met3", 0.3, cb_bottom - 0.3, nbl_x + 0.3, cb_top + 0.3)
+    canvas.box("met3", nbl_x - 0.3, cb_top, nbl_x + 0.3, landing + 0.3)
+
+    # Cg: nbl on top, vss below; its metal 4 reaches up to a via 3 on Cb's bottom plate
+    cg_w, cg_l = MIM_CG
+    cg_top = cb_bottom - 2.0
+    cg_bottom = cg_top - cg_l
+    cg_x = 1.2
+    canvas.box("capm", cg_x, cg_bottom, cg_x + cg_w, cg_top)
+    canvas.box("met4", cg_x, cg_bottom, cg_x + cg_w, cg_top)
+    via3_array(canvas, cg_x + 0.14, cg_bottom + 0.14, cg_x + cg_w - 0.14, cg_top - 0.14)
+    drop_x = min(cg_x + cg_w, nbl_x + 0.3) - 0.6
+    canvas.box("met4", drop_x - 0.6, cg_top, drop_x + 0.6, cb_bottom + 1.4)
+    via3_array(canvas, drop_x - 0.4, cb_bottom + 0.2, drop_x + 0.4, cb_bottom + 1.2)
+    canvas.box("met3", 0.3, cg_bottom - 0.3, cg_x + cg_w + 0.3, cg_top + 0.3)
+    vss_x = GLOBAL_SLOTS["vss"]
+    count = int(cg_l / 0.5)
+    for k in range(count):
+        canvas.square("via2", vss_x, cg_bottom + 0.2 + 0.5 * k, 0.2)
+    canvas.box("met2", vss_x - 0.2, cg_bottom, vss_x + 0.2, cg_bottom + 0.5 * count - 0.1)
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("column")
+    canvas = Canvas(layout, top)
+
+    y = sense_amp(canvas, 0.0)
+    y = precharge(canvas, y)
+    cells_start = y
+    for index in range(16):
+        y = bitcell(canvas, y, index)
+    canvas.box("nwell", PITCH / 2 - 1.22, cells_start, PITCH / 2 + 1.22, y)
+    capacitors(canvas, y)
+    height = write_driver(canvas, y)
+
+    # rails and bitlines
+    for net, x in GLOBAL_SLOTS.items():
+        low, high = (0.0, height) if net in ("vdd", "vss") else canvas.spans[net]
+        canvas.box("met2", x - 0.13, low - 0.2, x + 0.13, high + 0.2)
+        canvas.label("met2_label", net, x, (low + high) / 2)
+
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1])
