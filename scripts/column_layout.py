@@ -97,9 +97,9 @@ TAP_GAP = 0.35
 TAP = 0.41
 EDGE = 0.35  # keep-out at the column's sides, so neighbouring columns abut
 SLOT_PITCH = 0.4
-SLOTS = [PITCH / 2 + SLOT_PITCH * k for k in range(-8, 9)]
+SLOTS = [round(PITCH / 2 + SLOT_PITCH * k, 3) for k in range(-8, 9)]
 GLOBAL_SLOTS = {"vss": 0.6, "bl": 1.6, "blb": 5.6, "vdd": 6.6}  # bitlines symmetric about the centre
-KICK_SLOTS = {"plate": 1.1, "nbl": 6.1}
+KICK_SLOTS = {"plate": 2.4, "nbl": 4.8}
 CELL_HEIGHT = 3.05
 
 
@@ -134,8 +134,10 @@ class Canvas:
 
 # PRIMITIVES
 
-def transistor(canvas, x, base, direction, kind, drain, gate, source, w, l, fingers):
+def transistor(canvas, x, base, direction, kind, drain, gate, source, w, l, fingers, flip=False):
     """Draw one device from x along the row; return its right edge and terminals (net, x, y, facing)."""
+    if flip:
+        drain, source = source, drain
     finger_w = w / fingers
     contacts = fingers + 1
     width = 2 * (DIFF_END + CONTACT + GATE_GAP) + fingers * l + (contacts - 2) * (CONTACT + 2 * GATE_GAP)
@@ -190,18 +192,20 @@ def device_width(entry):
 class Block:
     """Rows of devices, each between a gate channel and a diffusion channel of metal 1 tracks."""
 
-    def __init__(self, canvas, y, ports, pinned=None):
+    def __init__(self, canvas, y, ports, pinned=None, pairs=(), centre=()):
         self.canvas = canvas
         self.start = y
         self.y = y
         self.ports = ports
         self.pinned = pinned or {}
+        self.pairs = pairs
+        self.centre = centre
         self.tracks = {}  # (net, track y) -> strap x positions
 
     def order(self, net):
         return (0 if net in self.ports else 1, net)
 
-    def row(self, kind, names, devices, gates_down, with_tap=True):
+    def row(self, kind, names, devices, gates_down, with_tap=True, flipped=(), gate_order=None):
         canvas = self.canvas
         entries = [devices.get(name, DUMMY) for name in names]
         row_w = sum(device_width(e) for e in entries) + DEVICE_GAP * (len(names) - 1)
@@ -213,7 +217,7 @@ class Block:
         rail = "vss" if kind == "n" else "vdd"
 
         # channels and rows
-        gate_nets = sorted({e[2] for e in entries}, key=self.order)
+        gate_nets = gate_order or sorted({e[2] for e in entries}, key=self.order)
         diff_nets = sorted({n for e in entries for n in (e[1], e[3])} | {rail}, key=self.order)
         below, above = (gate_nets, diff_nets) if gates_down else (diff_nets, gate_nets)
         bottom = self.y
@@ -241,7 +245,7 @@ class Block:
             x += TAP_GAP
         diff_left = x
         for name, entry in zip(names, entries):
-            x, found = transistor(canvas, x, base, direction, *entry)
+            x, found = transistor(canvas, x, base, direction, *entry, flip=name in flipped)
             terminals += found
             x += DEVICE_GAP
         diff_right = x - DEVICE_GAP
@@ -270,29 +274,61 @@ class Block:
         by_net = {}
         for (net, track_y), xs in self.tracks.items():
             by_net.setdefault(net, []).append((track_y, xs))
-        taken = set(GLOBAL_SLOTS.values()) | set(self.pinned.values())
-        free = [s for s in SLOTS if min(abs(s - t) for t in taken) > 0.39 and EDGE < s < PITCH - EDGE]
-        free.sort(key=lambda s: abs(s - PITCH / 2))  # away from the bitlines first
+        spans = {net: (min(r[0] for r in rows), max(r[0] for r in rows)) for net, rows in by_net.items()}
+        free = [s for s in SLOTS if EDGE < s < PITCH - EDGE
+                and all(abs(s - t) > 0.39 for t in GLOBAL_SLOTS.values())
+                and all(abs(s - t) > 0.39 for t in self.pinned.values())]
+        central = [s for s in free if abs(s - PITCH / 2) < 1.0]
         used = {}
+
+        def open_slot(slot, net):
+            low, high = spans[net]
+            return all(high + 0.6 < a or low - 0.6 > b for a, b in used.get(slot, []))
+
+        def take(slot, net):
+            used.setdefault(slot, []).append(spans[net])
+            risers[net] = slot
+
+        # a net common to both halves takes the middle, mirror pairs take mirrored slots
+        risers = {}
+        for net in self.centre:
+            if len(by_net.get(net, [])) > 1 and open_slot(PITCH / 2, net):
+                take(PITCH / 2, net)
+        for first, second in self.pairs:
+            if len(by_net.get(first, [])) < 2 and len(by_net.get(second, [])) < 2:
+                continue
+            for slot in sorted(free, key=lambda s: abs(s - PITCH / 2)):
+                mirror = round(PITCH - slot, 3)
+                if slot < PITCH / 2 and mirror in free and open_slot(slot, first) and open_slot(mirror, second):
+                    take(slot, first)
+                    take(mirror, second)
+                    break
+
+        # other nets stay between the bitlines where they can
+        for net in sorted(by_net, key=self.order):
+            if net in risers or net in GLOBAL_SLOTS or net in self.pinned or len(by_net[net]) < 2:
+                continue
+            for slot in central + sorted(free, key=lambda s: abs(s - PITCH / 2)):
+                if open_slot(slot, net):
+                    take(slot, net)
+                    break
+            else:
+                raise RuntimeError(f"no riser slot for {net}")
+
         for net in sorted(by_net, key=self.order):
             rows = sorted(by_net[net])
-            low, high = rows[0][0], rows[-1][0]
-            riser = GLOBAL_SLOTS.get(net)
+            low, high = spans[net]
+            riser = GLOBAL_SLOTS.get(net, risers.get(net))
             if net in GLOBAL_SLOTS:
                 canvas.reach(net, low, high)
             if net in self.pinned:
-                # the kick nets leave the block downwards on metal 3
+                # the kick nets leave the block downwards on metal 3, below its first channel
                 riser = self.pinned[net]
-                canvas.box("met2", riser - 0.15, self.start + 0.1, riser + 0.15, high + 0.16)
-                canvas.square("via2", riser, self.start + 0.3, 0.2)
-            elif riser is None and len(rows) > 1:
-                for slot in free:
-                    if all(high + 0.6 < a or low - 0.6 > b for a, b in used.get(slot, [])):
-                        riser = slot
-                        used.setdefault(slot, []).append((low, high))
-                        break
-                else:
-                    raise RuntimeError(f"no riser slot for {net}")
+                landing = self.start - 0.3
+                canvas.box("met2", riser - 0.13, landing, riser + 0.13, high + 0.16)
+                canvas.box("met2", riser - 0.15, landing - 0.2, riser + 0.15, landing + 0.2)
+                canvas.square("via2", riser, landing, 0.2)
+            elif net in risers:
                 canvas.box("met2", riser - 0.13, low - 0.16, riser + 0.13, high + 0.16)
             for track_y, xs in rows:
                 span = xs + ([riser] if riser is not None else [])
@@ -386,7 +422,7 @@ def bitcell(canvas, y, index):
     cross = right - 0.9
     canvas.square("mcon", cross, storage, CONTACT)
     canvas.square("mcon", pad_qb, storage, CONTACT)
-    canvas.box("met1", pad_qb - 0.15, storage - 0.13, cross + 0.15, storage + 0.13)
+    canvas.box("met1", pad_qb - 0.15, storage - 0.13, right + 0.3, storage + 0.13)  # under both bitlines alike
 
     # ground: both pull-downs and a substrate tap under the vss rail
     vss_x = GLOBAL_SLOTS["vss"]
@@ -434,7 +470,8 @@ def precharge(canvas, y):
 
 
 def write_driver(canvas, y):
-    block = Block(canvas, y, {"we", "boost", "din", "bl", "blb", "vdd", "vss"}, pinned=KICK_SLOTS)
+    block = Block(canvas, y, {"we", "boost", "din", "bl", "blb", "vdd", "vss"}, pinned=KICK_SLOTS,
+                  pairs=[("pull_bl", "pull_blb"), ("hold_bl", "hold_blb"), ("clamp_g", "kick_b")])
     block.row("n", ["N11", "CLAMP", "PD_BL", "PD_BLB"], WRITE_DRIVER, gates_down=True)
     block.row("p", ["P11", "PH_BL", "PH_BLB"], WRITE_DRIVER, gates_down=False)
     block.row("p", ["P6", "P7", "P8", "P9", "P10"], WRITE_DRIVER, gates_down=False)
@@ -445,16 +482,21 @@ def write_driver(canvas, y):
 
 
 def sense_amp(canvas, y):
-    block = Block(canvas, y, {"sae", "q", "bl", "blb", "vdd", "vss"})
+    block = Block(canvas, y, {"sae", "q", "bl", "blb", "vdd", "vss"},
+                  pairs=[("set_drain", "reset_drain"), ("set_b", "reset_b"), ("hold", "hold_b"),
+                         ("hold_stack", "hold_b_stack")], centre=["tail"])
     block.row("p", ["SP3", "SP4", "QP"], SENSE_AMP, gates_down=False)
     block.row("p", ["RI1", "RI2", "SP1", "SP2"], SENSE_AMP, gates_down=False)
     block.row("p", ["LP1", "LP2", "RO1", "RO2"], SENSE_AMP, gates_down=False)
     block.row("n", ["SN1", "SN2", "SN3", "SN4"], SENSE_AMP, gates_down=True)
-    block.row("n", ["TAIL", "LN1", "LN2", "QN"], SENSE_AMP, gates_down=True, with_tap=False)
+    block.row("n", ["LN1", "TAIL", "QN", "LN2"], SENSE_AMP, gates_down=True, with_tap=False, flipped={"LN2"})
 
     # input pair as a 2x2 cross next to the bitlines, a dummy at each end of both rows
-    block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True)
-    block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True)
+    # (the vss track shields the bitline tracks from the channel below; they take turns next to it)
+    block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True, flipped={"IN2A"},
+              gate_order=["vss", "bl", "blb"])
+    block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True, flipped={"IN1B"},
+              gate_order=["vss", "blb", "bl"])
     return block.finish()
 
 
@@ -469,9 +511,10 @@ def via3_array(canvas, x1, y1, x2, y2):
 
 
 def capacitors(canvas, driver_bottom):
-    """Cb and Cg on metal 3 and 4 over the last cells, fed from the driver's kick nets above them."""
-    landing = driver_bottom + 0.3
+    """Cb and Cg on metal 3 and 4 over the last cells, centred between the bitlines and fed from the driver above."""
+    landing = driver_bottom - 0.3
     plate_x, nbl_x = KICK_SLOTS["plate"], KICK_SLOTS["nbl"]
+    middle = PITCH / 2
 
     # plate: Cb top plate, up on metal 4 to a metal 3 island under the driver
     canvas.box("met3", plate_x - 0.3, landing - 0.8, plate_x + 0.3, landing + 0.3)
@@ -480,26 +523,26 @@ def capacitors(canvas, driver_bottom):
     cb_top = landing - 2.5  # the island keeps 1.34 um from every capacitor
     cb_bottom = cb_top - cb_l
     canvas.box("met4", plate_x - 0.3, cb_top - 0.1, plate_x + 0.3, landing - 0.2)
-    canvas.box("capm", 0.6, cb_bottom, 0.6 + cb_w, cb_top)
-    canvas.box("met4", 0.6, cb_bottom, 0.6 + cb_w, cb_top)
-    via3_array(canvas, 0.74, cb_bottom + 0.14, 0.46 + cb_w, cb_top - 0.14)
+    canvas.box("capm", middle - cb_w / 2, cb_bottom, middle + cb_w / 2, cb_top)
+    canvas.box("met4", middle - cb_w / 2, cb_bottom, middle + cb_w / 2, cb_top)
+    via3_array(canvas, middle - cb_w / 2 + 0.14, cb_bottom + 0.14, middle + cb_w / 2 - 0.14, cb_top - 0.14)
 
-    # nbl: Cb bottom plate, up on metal 3 to the driver
-    canvas.box("met3", 0.3, cb_bottom - 0.3, nbl_x + 0.3, cb_top + 0.3)
+    # nbl: Cb bottom plate with a ledge below it for Cg, up on metal 3 to the driver
+    ledge = cb_bottom - 1.5
+    canvas.box("met3", middle - cb_w / 2 - 0.3, ledge, middle + cb_w / 2 + 0.3, cb_top + 0.3)
     canvas.box("met3", nbl_x - 0.3, cb_top, nbl_x + 0.3, landing + 0.3)
 
-    # Cg: nbl on top, vss below; its metal 4 reaches up to a via 3 on Cb's bottom plate
+    # Cg: nbl on top, vss below; its metal 4 reaches up to the ledge
     cg_w, cg_l = MIM_CG
-    cg_top = cb_bottom - 2.0
+    cg_top = ledge - 1.5
     cg_bottom = cg_top - cg_l
-    cg_x = 1.2
+    cg_x = max(middle - cg_w / 2, GLOBAL_SLOTS["vss"] + 0.6)  # clear of the vss vias
     canvas.box("capm", cg_x, cg_bottom, cg_x + cg_w, cg_top)
     canvas.box("met4", cg_x, cg_bottom, cg_x + cg_w, cg_top)
     via3_array(canvas, cg_x + 0.14, cg_bottom + 0.14, cg_x + cg_w - 0.14, cg_top - 0.14)
-    drop_x = min(cg_x + cg_w, nbl_x + 0.3) - 0.6
-    canvas.box("met4", drop_x - 0.6, cg_top, drop_x + 0.6, cb_bottom + 1.4)
-    via3_array(canvas, drop_x - 0.4, cb_bottom + 0.2, drop_x + 0.4, cb_bottom + 1.2)
-    canvas.box("met3", 0.3, cg_bottom - 0.3, cg_x + cg_w + 0.3, cg_top + 0.3)
+    canvas.box("met4", middle - 0.6, cg_top, middle + 0.6, cb_bottom - 0.3)
+    via3_array(canvas, middle - 0.4, ledge + 0.2, middle + 0.4, cb_bottom - 0.5)
+    canvas.box("met3", GLOBAL_SLOTS["vss"] - 0.3, cg_bottom - 0.3, cg_x + cg_w + 0.3, cg_top + 0.3)
     vss_x = GLOBAL_SLOTS["vss"]
     count = int(cg_l / 0.5)
     for k in range(count):
@@ -529,7 +572,39 @@ def build(path):
         canvas.label("met2_label", net, x, (low + high) / 2)
 
     layout.write(path)
+    return layout, top
+
+
+def picture(layout, top, path, pieces=4, scale=22):
+    """A small picture of the column, cut into pieces placed side by side from the bottom up."""
+    import os
+
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    box = top.dbbox()
+    step = box.height() / pieces
+    width, height = int((box.width() + 1.0) * scale), int(step * scale)
+    gap = 12
+    sheet = lay.PixelBuffer(pieces * (width + gap) - gap, height)
+    sheet.fill(0xffffffff)
+    for index in range(pieces):
+        piece = db.DBox(box.left - 0.5, box.bottom + index * step, box.right + 0.5, box.bottom + (index + 1) * step)
+        image = view.get_pixels_with_options(width, height, 0, 1, 0, piece)
+        offset = index * (width + gap)
+        for y in range(height):
+            for x in range(width):
+                sheet.set_pixel(offset + x, y, image.pixel(x, y))
+    sheet.write_png(path)
 
 
 if __name__ == "__main__":
-    build(sys.argv[1])
+    layout, top = build(sys.argv[1])
+    if len(sys.argv) > 3 and sys.argv[2] == "--picture":
+        picture(layout, top, sys.argv[3])
