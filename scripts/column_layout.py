@@ -289,11 +289,14 @@ class Block:
             used.setdefault(slot, []).append(spans[net])
             risers[net] = slot
 
-        # a net common to both halves takes the middle, mirror pairs take mirrored slots
+        # nets that must keep away from the bitlines take the middle, mirror pairs take mirrored slots
         risers = {}
         for net in self.centre:
-            if len(by_net.get(net, [])) > 1 and open_slot(PITCH / 2, net):
-                take(PITCH / 2, net)
+            if len(by_net.get(net, [])) > 1:
+                for slot in sorted(central, key=lambda s: abs(s - PITCH / 2)):
+                    if open_slot(slot, net):
+                        take(slot, net)
+                        break
         for first, second in self.pairs:
             if len(by_net.get(first, [])) < 2 and len(by_net.get(second, [])) < 2:
                 continue
@@ -471,7 +474,8 @@ def precharge(canvas, y):
 
 def write_driver(canvas, y):
     block = Block(canvas, y, {"we", "boost", "din", "bl", "blb", "vdd", "vss"}, pinned=KICK_SLOTS,
-                  pairs=[("pull_bl", "pull_blb"), ("hold_bl", "hold_blb"), ("clamp_g", "kick_b")])
+                  pairs=[("pull_bl", "pull_blb"), ("hold_bl", "hold_blb")],
+                  centre=["kick_b", "kick_a", "clamp_g", "boost"])  # these swing during the kick
     block.row("n", ["N11", "CLAMP", "PD_BL", "PD_BLB"], WRITE_DRIVER, gates_down=True)
     block.row("p", ["P11", "PH_BL", "PH_BLB"], WRITE_DRIVER, gates_down=False)
     block.row("p", ["P6", "P7", "P8", "P9", "P10"], WRITE_DRIVER, gates_down=False)
