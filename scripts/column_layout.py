@@ -87,7 +87,7 @@ LAYERS = {
 }
 
 # GEOMETRY
-PITCH = 7.2  # column width, set by a write-driver row of five devices and a tap
+PITCH = 7.2  # column width, set by a row of five write-driver devices and a tap
 TRACK = 0.5  # metal 1 track pitch in a channel
 CONTACT = 0.17
 GATE_GAP = 0.12  # diffusion contact to gate edge
@@ -350,11 +350,9 @@ class Block:
 
 
 def contact(canvas, x, y, layers):
-    """A stack of cuts at one point, from licon up; each metal gets a pad that meets its minimum area."""
+    """A stack of cuts at one point; each metal gets a pad that meets its minimum area."""
     for layer in layers:
-        if layer == "licon":
-            canvas.square("licon", x, y, CONTACT)
-        elif layer == "mcon":
+        if layer == "mcon":
             canvas.square("mcon", x, y, CONTACT)
             canvas.box("met1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
         elif layer == "via":
