@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus typ test crossings clean
+.PHONY: all tables sequencer stimulus layout typ test crossings clean
 
 all: sequencer
 
@@ -22,10 +23,14 @@ build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/synth_sequencer.ys script
 stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus
 
-typ: sequencer
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) scripts/column_layout.py build/layout/column.gds
+
+typ: sequencer layout
 	signoff sim signoff/finassist.toml array --corner tt --at vdd=1.8
 
-test: sequencer
+test: sequencer layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config -j $(JOBS) || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
@@ -34,7 +39,7 @@ test: sequencer
 CROSSINGS = ss_hot_1v4,ff_cold_1v95,ff_hot_1v4,sf_cold_1v4,fs_hot_1v95,ss_cold_cap_high,ff_hot_cap_low
 CROSSING_BENCHES = restore offset_latch decoder sequencer boost
 
-crossings: sequencer
+crossings: sequencer layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS)
 
 clean:
