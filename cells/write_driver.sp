@@ -37,5 +37,5 @@ XP10 kick_b kick_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XN11 plate kick_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the 19 fF plate down in about 50 ps
 XP11 plate kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCB plate nbl sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93  $ Cb, 19 fF: kept small, since its plate draws Cb VDD squared on every write
-XCG nbl vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ Cg, 33 fF: ratio set MIM against MIM, equal margins to both ends of the kick window
+XCG nbl vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ Cg, 15 fF: with the extracted bitline and NBL, about 50 mV to each end of the kick window
 .ends write_driver

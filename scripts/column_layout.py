@@ -49,7 +49,7 @@ WRITE_DRIVER = {
     "PH_BLB": ("p", "blb", "hold_blb", "vdd", 0.84, 0.15, 1),
 }
 MIM_CB = (2.93, 2.93)  # plate (capm) over nbl (metal 3)
-MIM_CG = (5.33, 5.33)  # nbl (capm) over vss (metal 3)
+MIM_CG = (2.6, 2.6)  # nbl (capm) over vss (metal 3)
 SENSE_AMP = {
     "TAIL": ("n", "tail", "sae", "vss", 1.5, 0.15, 1),
     "IN1A": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
