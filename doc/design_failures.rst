@@ -99,3 +99,59 @@ wordline edges slower than they will be, which is the safe side for every row ru
 
 Fix: to come with the drawn column, when its extracted segment replaces the column's estimate and
 the decoder keeps only the wire between it and bit 0.
+
+Column drawn too tall
+---------------------
+
+The first layout of the column built the bitcell from the same generic device rows as the
+periphery. The column came out 256 um tall, with 70 fF of wiring on BL and 41 fF on BLB, and the
+``boost`` bench at ss_cold 1.4 V gave -0.124 V with bit 15 extracted.
+
+Fix: a dedicated bitcell 3.05 um tall, the write driver placed above the cells and the input quad
+next to the bitlines. BL then carries 18.1 fF of wiring.
+
+Bitline pair unbalanced
+-----------------------
+
+After compaction BL carried 19.8 fF and BLB 16.9 fF of extracted wiring, because the tail,
+set_drain and kick nets ran beside one bitline only. A kick net (kick_b) also coupled 0.9 fF into
+BLB, and since it rises at the kick it cut the write-1 kick to -0.135 V.
+
+Fix: paired nets take mirrored slots, the input devices are flipped so that the tail sits in the
+middle, the bitline track order alternates, and the nets that swing during the kick take the
+middle slots. BL and BLB now carry 18.1 and 17.2 fF.
+
+Kick shallow on the extracted column
+------------------------------------
+
+The extracted bitline carries about 18 fF of wiring against the 9 fF estimate, and NBL about
+10.5 fF, of which 5.2 fF is Magic's metal 4 to metal 3 term over the MIM itself, which looks
+counted twice. With Cg at 60 fF (first cut) the ``boost`` bench at ss_cold 1.4 V gave -0.140 V
+with bit 15 extracted, outside the window. A Cg sized on the schematic with the wire estimate
+would carry the same error, so the size was chosen on the extracted column.
+
+Fix: Cg is 2.6 um square (15 fF), chosen with the column's own ``column_boost`` bench on the
+extracted column at every corner and both supplies (Cg 2.6, 2.8 and 3.0 um tried). The ``boost``
+bench with bit 15 extracted then gives -0.199 V at ss_cold 1.4 V and -0.346 V at sf_hot 1.95 V,
+49 and 54 mV inside the window. Magic's doubtful NBL term makes the kick shallower, so it is on
+the safe side of the shallow end.
+
+Planted kick fault no longer caught
+-----------------------------------
+
+The first planted circuit fault exchanged Cb and Cg in the schematic. Once bit 15 was simulated
+extracted, the macro took its MIM sizes from the layout and the fault changed nothing, and after
+the re-centring the two capacitors are close in size, so exchanging them would hardly move the
+kick.
+
+Fix: the planted fault (kick_cap_old_size) now sets Cb to the first cut's Cg side in both the
+schematic and the layout script, and rebuilds the layout. The ``boost`` bench then gives
+-0.53 V at 1.95 V, outside the window.
+
+Magic's rules stricter than the KLayout deck
+---------------------------------------------
+
+The first DRC-clean layout under the kit's KLayout deck still failed Magic's full rules: capm
+spacing (1.34 um in Magic against 0.5 um), via 2 enclosure on a 0.26 um metal 2 rail, poly
+extension past a diffusion jog at the pull-down gate, and the latch-up tap distance, which
+needed a second substrate tap in every cell. Each was fixed in the geometry.
