@@ -9,18 +9,47 @@ finassist disturb: fifteen rows hold 1 while row 0 takes eight boosted writes of
 .tran 20p {stop_time} 0 50p
 
 .control
-foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save xcol.xcore.xcell{$row}.q
-end
+* Inner nodes are named in full, because the drawn column's flat names are mapped only from
+* literal probes, not from names built in a loop.
+save v(xcol.xcore.xcell1.q)
+save v(xcol.xcore.xcell2.q)
+save v(xcol.xcore.xcell3.q)
+save v(xcol.xcore.xcell4.q)
+save v(xcol.xcore.xcell5.q)
+save v(xcol.xcore.xcell6.q)
+save v(xcol.xcore.xcell7.q)
+save v(xcol.xcore.xcell8.q)
+save v(xcol.xcore.xcell9.q)
+save v(xcol.xcore.xcell10.q)
+save v(xcol.xcore.xcell11.q)
+save v(xcol.xcore.xcell12.q)
+save v(xcol.xcore.xcell13.q)
+save v(xcol.xcore.xcell14.q)
+save v(xcol.xcore.xcell15.q)
 save bl
 run
+let cell1 = v(xcol.xcore.xcell1.q)
+let cell2 = v(xcol.xcore.xcell2.q)
+let cell3 = v(xcol.xcore.xcell3.q)
+let cell4 = v(xcol.xcore.xcell4.q)
+let cell5 = v(xcol.xcore.xcell5.q)
+let cell6 = v(xcol.xcore.xcell6.q)
+let cell7 = v(xcol.xcore.xcell7.q)
+let cell8 = v(xcol.xcore.xcell8.q)
+let cell9 = v(xcol.xcore.xcell9.q)
+let cell10 = v(xcol.xcore.xcell10.q)
+let cell11 = v(xcol.xcore.xcell11.q)
+let cell12 = v(xcol.xcore.xcell12.q)
+let cell13 = v(xcol.xcore.xcell13.q)
+let cell14 = v(xcol.xcore.xcell14.q)
+let cell15 = v(xcol.xcore.xcell15.q)
 
 * UNSELECTED CELLS
 let flips = 0
 let lowest_high_v = 10
 foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran low min v(xcol.xcore.xcell{$row}.q) from=$&kicks to=$&kicks_end
-  meas tran final find v(xcol.xcore.xcell{$row}.q) at=$&kicks_end
+  meas tran low min cell$row from=$&kicks to=$&kicks_end
+  meas tran final find cell$row at=$&kicks_end
   if final lt vhalf
     let flips = flips + 1
   end
