@@ -1,5 +1,5 @@
-sense amplifier input offset by trim search, and decision delay
-.include ../cells/sense_amp.sp
+sense amplifier input offset on the column, bitlines floating during the decision
+.include ../cells/column.sp
 
 .param vdd=1.8
 .param vcm={vdd-0.05}
@@ -10,25 +10,36 @@ sense amplifier input offset by trim search, and decision delay
 VDUT vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
-* BITLINES
+* SPLIT SOURCES
 * Each source steps from precharge to its split twice, for a preset decision of the opposite
-* sign and then for the trial decision. 10 kOhm on 32 fF settles the split to about 0.1% before
-* SAE, yet leaves the bitline close to floating during the decision, as in the array.
+* sign and then for the trial decision, while its transmission gate is closed.
 VBL bl_source 0 PWL(0 {vdd} 1n {vdd} 1.2n {vcm+preset/2} 6.5n {vcm+preset/2} 6.7n {vdd}
 + 8n {vdd} 8.2n {vcm+trial/2} 13.5n {vcm+trial/2} 13.7n {vdd})
 VBLB blb_source 0 PWL(0 {vdd} 1n {vdd} 1.2n {vcm-preset/2} 6.5n {vcm-preset/2} 6.7n {vdd}
 + 8n {vdd} 8.2n {vcm-trial/2} 13.5n {vcm-trial/2} 13.7n {vdd})
-RBL bl_source bl 10k
-RBLB blb_source blb 10k
-CBL bl 0 32f
-CBLB blb 0 32f
+
+* TRANSMISSION GATES
+* The gates turn off 0.5 ns before SAE rises, so the bitlines float through the decision and take
+* the StrongARM's kickback on their own capacitance, as in the array. Near VDD only the PMOS
+* conducts. It settles the split to within 5 uV, and its charge at turn-off adds about 2% to the
+* split, which scales the measured offset down by as much.
+VPASS pass_source 0 PWL(0 {vdd} 3.5n {vdd} 3.6n 0 6.2n 0 6.3n {vdd} 10.5n {vdd} 10.6n 0)
+VPASSB pass_b_source 0 PWL(0 0 3.5n 0 3.6n {vdd} 6.2n {vdd} 6.3n 0 10.5n 0 10.6n {vdd})
+XPASSBUF pass_source 0 0 vbench vbench pass sky130_fd_sc_hd__buf_2
+XPASSBBUF pass_b_source 0 0 vbench vbench pass_b sky130_fd_sc_hd__buf_2
+XTGN_BL bl_source pass bl 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTGP_BL bl_source pass_b bl vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTGN_BLB blb_source pass blb 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTGP_BLB blb_source pass_b blb vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SENSE ENABLE
 VSAE sae_source 0 PWL(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0)
 XSAEBUF sae_source 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2
-CSAE sae 0 4f
 
-XDUT bl blb sae q vdd 0 sense_amp
+* COLUMN
+* Every wordline, the precharge, the write enable and the boost are held off, so the column's own
+* cells, precharge and write driver load the bitlines and nothing drives them.
+XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 sae 0 q vdd 0 column
 
 * OUTPUT LOAD
 XQLOAD q 0 0 vbench vbench q_load sky130_fd_sc_hd__inv_1
@@ -40,6 +51,7 @@ let hi = 0.08
 let valid = 1
 let step = 0
 let decision = 0
+let kickback_mv = 0
 
 * BISECTION
 * Steps 0 and 1 check that the ends of the range bracket the trip point, and the remaining ten
@@ -101,16 +113,19 @@ else
   echo offset search did not converge
 end
 
-* DECISION DELAY
+* DECISION DELAY AND KICKBACK
 alterparam trial = 0.1
 alterparam preset = -0.1
 reset
-save v(q) v(sae) v(vdd)
+save v(q) v(sae) v(vdd) v(bl) v(blb)
 tran 2p 15n 0 5p
 let half = v(vdd)[0] / 2
 meas tran sae_up when v(sae)=$&half rise=2
 meas tran q_up when v(q)=$&half rise=1 td=11n
+meas tran bl_before find v(bl) at=10.9n
+meas tran bl_lowest min v(bl) from=11n to=13n
 let decision = q_up - sae_up
+let kickback_mv = (bl_before - bl_lowest) * 1000
 destroy all
 
 alterparam trial = -0.1
@@ -126,6 +141,7 @@ if q_down - sae_down gt decision
 end
 let decision_ns = decision * 1e9
 print decision_ns
+print kickback_mv
 .endc
 
 .end
