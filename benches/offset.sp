@@ -38,7 +38,8 @@ XSAEBUF sae_source 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2
 
 * COLUMN
 * Every wordline, the precharge, the write enable and the boost are held off, so the column's own
-* cells, precharge and write driver load the bitlines and nothing drives them.
+* cells, precharge and write driver load the bitlines and nothing drives them. The cells keep the
+* state of the operating point, which moves no figure while their wordlines stay low.
 XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 sae 0 q vdd 0 column
 
 * OUTPUT LOAD
