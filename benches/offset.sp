@@ -23,8 +23,8 @@ VBLB blb_source 0 PWL(0 {vdd} 1n {vdd} 1.2n {vcm-preset/2} 6.5n {vcm-preset/2} 6
 * the StrongARM's kickback on their own capacitance, as in the array. Near VDD only the PMOS
 * conducts. It settles the split to within 5 uV, and its charge at turn-off adds about 2% to the
 * split, which scales the measured offset down by as much.
-VPASS pass_source 0 PWL(0 {vdd} 3.5n {vdd} 3.6n 0 6.2n 0 6.3n {vdd} 10.5n {vdd} 10.6n 0)
-VPASSB pass_b_source 0 PWL(0 0 3.5n 0 3.6n {vdd} 6.2n {vdd} 6.3n 0 10.5n 0 10.6n {vdd})
+VPASS pass_source 0 PWL(0 0 0.9n 0 1n {vdd} 3.5n {vdd} 3.6n 0 6.2n 0 6.3n {vdd} 10.5n {vdd} 10.6n 0)
+VPASSB pass_b_source 0 PWL(0 {vdd} 0.9n {vdd} 1n 0 3.5n 0 3.6n {vdd} 6.2n {vdd} 6.3n 0 10.5n 0 10.6n {vdd})
 XPASSBUF pass_source 0 0 vbench vbench pass sky130_fd_sc_hd__buf_2
 XPASSBBUF pass_b_source 0 0 vbench vbench pass_b sky130_fd_sc_hd__buf_2
 XTGN_BL bl_source pass bl 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -36,11 +36,17 @@ XTGP_BLB blb_source pass_b blb vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 VSAE sae_source 0 PWL(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0)
 XSAEBUF sae_source 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2
 
+* CELL STATE
+* Every cell is written to 0 through the column's own write driver before the transmission gates
+* open, so no cell starts from the operating point. The wordlines then stay low, and the precharge
+* and the boost stay off, so the cells and the driver only load the bitlines.
+VWL wl_source 0 PWL(0 0 0.1n 0 0.2n {vdd} 0.6n {vdd} 0.7n 0)
+VWE we_source 0 PWL(0 0 0.05n 0 0.15n {vdd} 0.75n {vdd} 0.85n 0)
+XWLBUF wl_source 0 0 vbench vbench wl sky130_fd_sc_hd__buf_2
+XWEBUF we_source 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
+
 * COLUMN
-* Every wordline, the precharge, the write enable and the boost are held off, so the column's own
-* cells, precharge and write driver load the bitlines and nothing drives them. The cells keep the
-* state of the operating point, which moves no figure while their wordlines stay low.
-XDUT bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 sae 0 q vdd 0 column
+XDUT bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd we 0 sae 0 q vdd 0 column
 
 * OUTPUT LOAD
 XQLOAD q 0 0 vbench vbench q_load sky130_fd_sc_hd__inv_1
