@@ -33,104 +33,88 @@ Xper clk rst_n cen wen assist a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 
 Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl15 q vdd_col vss column
 
 * OTHER FIFTEEN COLUMNS
-* Gate loads of bits 0 to 14, each kit device multiplied by its count over the fifteen columns,
-* and their wire segments. On a kit device m= multiplies the gate charge exactly (checked against
+* Gate loads of bits 0 to 14, each kit device multiplied by its count over the fifteen columns.
+* On a kit device m= multiplies the gate charge exactly (checked against
 * fifteen repeated instances). Each NMOS load inverts when its gate is high and each PMOS load when
-* its gate is low, as the gates they stand for do.
+* its gate is low, as the gates they stand for do. Their wiring follows below.
 Xload_pre pre_b vdd_col vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=45  $ two precharge and one equalizer PMOS
-Cwire_pre pre_b vss 7.5f
 Xload_we_n vss we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30  $ write driver hold NAND2s
 Xload_we_p vdd_col we vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_we we vss 7.5f
 Xload_boost_n vss boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30  $ clamp and kick inverters
 Xload_boost_p vdd_col boost vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=15
 Xload_boost_p_small vdd_col boost vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
-Cwire_boost boost vss 7.5f
 Xload_sae_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15  $ StrongARM tail
 Xload_sae_p vdd_col sae vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=60  $ StrongARM reset
-Cwire_sae sae vss 7.5f
 
 * Two pass gates a cell, fifteen cells a row. A write pulls one terminal of each pass gate low,
 * so both are loaded as conducting.
 Xload_wl0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl0 wl0 vss 9f
 Xload_wl1 vss wl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl1 wl1 vss 9f
 Xload_wl2 vss wl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl2 wl2 vss 9f
 Xload_wl3 vss wl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl3 wl3 vss 9f
 Xload_wl4 vss wl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl4 wl4 vss 9f
 Xload_wl5 vss wl5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl5 wl5 vss 9f
 Xload_wl6 vss wl6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl6 wl6 vss 9f
 Xload_wl7 vss wl7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl7 wl7 vss 9f
 Xload_wl8 vss wl8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl8 wl8 vss 9f
 Xload_wl9 vss wl9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl9 wl9 vss 9f
 Xload_wl10 vss wl10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl10 wl10 vss 9f
 Xload_wl11 vss wl11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl11 wl11 vss 9f
 Xload_wl12 vss wl12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl12 wl12 vss 9f
 Xload_wl13 vss wl13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl13 wl13 vss 9f
 Xload_wl14 vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl14 wl14 vss 9f
 Xload_wl15 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
-Cwire_wl15 wl15 vss 9f
 
 * Data inputs of the write drivers
 Xload_dl0_n vss dl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl0_p vdd_col dl0 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl0 dl0 vss 1f
 Xload_dl1_n vss dl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl1_p vdd_col dl1 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl1 dl1 vss 1f
 Xload_dl2_n vss dl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl2_p vdd_col dl2 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl2 dl2 vss 1f
 Xload_dl3_n vss dl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl3_p vdd_col dl3 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl3 dl3 vss 1f
 Xload_dl4_n vss dl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl4_p vdd_col dl4 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl4 dl4 vss 1f
 Xload_dl5_n vss dl5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl5_p vdd_col dl5 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl5 dl5 vss 1f
 Xload_dl6_n vss dl6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl6_p vdd_col dl6 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl6 dl6 vss 1f
 Xload_dl7_n vss dl7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl7_p vdd_col dl7 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl7 dl7 vss 1f
 Xload_dl8_n vss dl8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl8_p vdd_col dl8 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl8 dl8 vss 1f
 Xload_dl9_n vss dl9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl9_p vdd_col dl9 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl9 dl9 vss 1f
 Xload_dl10_n vss dl10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl10_p vdd_col dl10 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl10 dl10 vss 1f
 Xload_dl11_n vss dl11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl11_p vdd_col dl11 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl11 dl11 vss 1f
 Xload_dl12_n vss dl12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl12_p vdd_col dl12 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl12 dl12 vss 1f
 Xload_dl13_n vss dl13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl13_p vdd_col dl13 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl13 dl13 vss 1f
 Xload_dl14_n vss dl14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
 Xload_dl14_p vdd_col dl14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-Cwire_dl14 dl14 vss 1f
+
+* Wiring of bits 0 to 14, as extracted from the drawn column. Their bitlines and outputs are not
+* simulated, so those ends of the wire model are grounded.
+.include ../cells/column_wires.sp
+Xwires0 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl0 vss vdd_col vss column_wires
+Xwires1 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl1 vss vdd_col vss column_wires
+Xwires2 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl2 vss vdd_col vss column_wires
+Xwires3 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl3 vss vdd_col vss column_wires
+Xwires4 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl4 vss vdd_col vss column_wires
+Xwires5 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl5 vss vdd_col vss column_wires
+Xwires6 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl6 vss vdd_col vss column_wires
+Xwires7 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl7 vss vdd_col vss column_wires
+Xwires8 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl8 vss vdd_col vss column_wires
+Xwires9 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl9 vss vdd_col vss column_wires
+Xwires10 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl10 vss vdd_col vss column_wires
+Xwires11 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl11 vss vdd_col vss column_wires
+Xwires12 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl12 vss vdd_col vss column_wires
+Xwires13 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl13 vss vdd_col vss column_wires
+Xwires14 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl14 vss vdd_col vss column_wires
 
 * OUTPUT LOAD
 Xload_q q vss vss vdd_stim vdd_stim q_out sky130_fd_sc_hd__inv_1
