@@ -12,7 +12,7 @@ tables:
 sequencer: build/sequencer/sequencer.sp
 
 # The subcircuit's ports, in the order of the RTL (yosys-slang does not keep it in the JSON).
-SEQUENCER_PORTS = clk rst_n cen wen assist a d pre_b wlen we boost sae al dl
+SEQUENCER_PORTS = clk rst_n cen wen assist a d pre_b wlen we boost rden al dl
 
 build/sequencer/sequencer.sp: rtl/sequencer.sv scripts/synth_sequencer.ys scripts/netlist_to_spice.py
 	mkdir -p build/sequencer

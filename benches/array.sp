@@ -11,6 +11,7 @@ finassist array: checkerboard and inverse written to every row and read back, 50
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7
 save xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
+save xmem.sae xmem.bl15 xmem.blb15
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xmem.xcol{$bit}.xcore.xcell{$row}.q
@@ -52,10 +53,39 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let extra_pulses = extra_pulses + abs(pulses - 4)
 end
 
+* READ SPLIT
+* BL15 - BLB15 at each SAE rise through VDD/2. A read whose SAE edge is missing counts as no split.
+let split_min = 10
+let read = 1
+while read le 32
+  let sae_at = -1
+  meas tran sae_at when v(xmem.sae)=$&vhalf rise=$&read
+  if sae_at gt 0
+    meas tran bl_at find v(xmem.bl15) at=$&sae_at
+    meas tran blb_at find v(xmem.blb15) at=$&sae_at
+    let split = 1e3 * abs(bl_at - blb_at)
+  else
+    let split = 0
+  end
+  echo "read_split_mv_$&read = $&split"
+  let split_min = min(split_min * 1e3, split) / 1e3
+  let read = read + 1
+end
+let read_split_mv = split_min * 1e3
+
+* SAE PULSES
+* SAE rises exactly once on each of the 32 reads and never on a write.
+let above = v(xmem.sae) gt vhalf
+let count = length(above)
+let sae_pulses = floor(mean(above[1,count-1] * (1 - above[0,count-2])) * (count - 1) + 0.5)
+let sae_extra_pulses = abs(sae_pulses - 32)
+
 let bit_errors = read_errors + stored_errors
 echo "read_errors = $&read_errors"
 echo "stored_errors = $&stored_errors"
 echo "wordline_extra_pulses = $&extra_pulses"
 echo "bit_errors = $&bit_errors"
+echo "read_split_mv = $&read_split_mv"
+echo "sae_extra_pulses = $&sae_extra_pulses"
 .endc
 .end

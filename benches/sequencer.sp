@@ -75,14 +75,14 @@ xbd15 d15_s 0 0 vdd vdd d15_i sky130_fd_sc_hd__buf_2
 
 xdut clk_i rst_i cen_i wen_i assist_i a0_i a1_i a2_i a3_i
 + d0_i d1_i d2_i d3_i d4_i d5_i d6_i d7_i d8_i d9_i d10_i d11_i d12_i d13_i d14_i d15_i
-+ pre_b wlen we boost sae al0 al1 al2 al3
++ pre_b wlen we boost rden al0 al1 al2 al3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vseq 0 sequencer
 
 * Estimated loads: each control spans sixteen columns; wlen goes to the row decoder.
 cpre_b pre_b 0 46f
 cwe we 0 59f
 cboost boost 0 56f
-csae sae 0 220f
+crden rden 0 15f
 cwlen wlen 0 40f
 cal0 al0 0 11f
 cal1 al1 0 11f
@@ -182,9 +182,9 @@ meas tran t_bo_r_w1 when v(boost)=$&vh rise=1 >> meas.log
 let t_bo_f_w1 = big
 meas tran t_bo_f_w1 when v(boost)=$&vh fall=1 >> meas.log
 let t_sa_r_r = big
-meas tran t_sa_r_r when v(sae)=$&vh rise=1 >> meas.log
+meas tran t_sa_r_r when v(rden)=$&vh rise=1 >> meas.log
 let t_sa_f_r = big
-meas tran t_sa_f_r when v(sae)=$&vh fall=1 >> meas.log
+meas tran t_sa_f_r when v(rden)=$&vh fall=1 >> meas.log
 * Inner nets: the gated clock and the delay chain.
 let t_ga_w1 = big
 meas tran t_ga_w1 when v(xdut.ga)=$&vh rise=1 >> meas.log
@@ -262,11 +262,11 @@ if e_f gt e_r
 end
 let e_r = big
 let e_f = big
-meas tran e_r trig v(sae) val=$&v10 rise=1 targ v(sae) val=$&v90 rise=1 >> meas.log
-meas tran e_f trig v(sae) val=$&v90 fall=1 targ v(sae) val=$&v10 fall=1 >> meas.log
-let edge_sae = e_r
+meas tran e_r trig v(rden) val=$&v10 rise=1 targ v(rden) val=$&v90 rise=1 >> meas.log
+meas tran e_f trig v(rden) val=$&v90 fall=1 targ v(rden) val=$&v10 fall=1 >> meas.log
+let edge_rden = e_r
 if e_f gt e_r
-  let edge_sae = e_f
+  let edge_rden = e_f
 end
 let e_r = big
 let e_f = big
@@ -299,10 +299,10 @@ let m_hi = big
 meas tran m_hi max v(boost) from=$&p02 to=$&p2 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 let m_hi = big
-meas tran m_hi max v(sae) from=$&p02 to=$&p2 >> meas.log
+meas tran m_hi max v(rden) from=$&p02 to=$&p2 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 let m_hi = big
-meas tran m_hi max v(sae) from=$&p2 to=$&p3 >> meas.log
+meas tran m_hi max v(rden) from=$&p2 to=$&p3 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 let m_hi = big
 meas tran m_hi max v(we) from=$&p3 to=$&p4 >> meas.log
@@ -314,7 +314,7 @@ let m_hi = big
 meas tran m_hi max v(boost) from=$&p4 to=$&p5 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 let m_hi = big
-meas tran m_hi max v(sae) from=$&p4 to=$&p5 >> meas.log
+meas tran m_hi max v(rden) from=$&p4 to=$&p5 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 let m_hi = big
 meas tran m_hi max v(pre_b) from=$&p5 to=$&p6 >> meas.log
@@ -329,7 +329,7 @@ let m_hi = big
 meas tran m_hi max v(boost) from=$&p5 to=$&p6 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 let m_hi = big
-meas tran m_hi max v(sae) from=$&p5 to=$&p6 >> meas.log
+meas tran m_hi max v(rden) from=$&p5 to=$&p6 >> meas.log
 let pulse_errors = pulse_errors + (m_hi gt vh)
 * Glitches: the rising edges of each output over the whole run, against those meant.
 let n = length(time)
@@ -346,7 +346,7 @@ let glitch_errors = glitch_errors + abs(up - 2)
 let hi = v(boost) gt vh
 let up = floor(mean(hi[1,n-1]*(1 - hi[0,n-2]))*(n-1) + 0.5)
 let glitch_errors = glitch_errors + abs(up - 1)
-let hi = v(sae) gt vh
+let hi = v(rden) gt vh
 let up = floor(mean(hi[1,n-1]*(1 - hi[0,n-2]))*(n-1) + 0.5)
 let glitch_errors = glitch_errors + abs(up - 1)
 let hi = v(al0) gt vh
@@ -452,7 +452,7 @@ let e_write_assist_core = e_write_assist - 524e-3*vsup*vsup
 let q = 0
 meas tran q integ i(vseq) from=$&p3 to=$&p4 >> meas.log
 let e_read = -q*vsup*1e12
-let e_read_core = e_read - 310e-3*vsup*vsup
+let e_read_core = e_read - 105e-3*vsup*vsup
 let q = 0
 meas tran q integ i(vseq) from=$&p4 to=$&p5 >> meas.log
 let e_write = -q*vsup*1e12
@@ -463,7 +463,7 @@ let e_idle = -q*vsup*1e12
 let e_idle_core = e_idle - 0e-3*vsup*vsup
 * Orderings, each from measured times: 1 for each pair out of order.
 let order_write1 = (t_clk_r2 ge t_pre_r_w1) + (t_clk_r2 ge t_we_r_w1) + (t_pre_r_w1 ge t_wl_r_w1) + (t_we_r_w1 ge t_wl_r_w1) + (t_al_w1 ge t_wl_r_w1) + (t_wl_r_w1 ge t_bo_r_w1) + (t_bo_r_w1 ge t_wl_f_w1) + (t_clk_f2 ge t_wl_f_w1) + (t_wl_f_w1 ge t_bo_f_w1) + (t_bo_f_w1 ge t_we_f_w1) + (t_we_f_w1 ge t_pre_f_w1) + (t_pre_f_w1 ge t_clk_r3)
-let order_read = (t_clk_r3 ge t_pre_r_r) + (t_pre_r_r ge t_wl_r_r) + (t_al_r ge t_wl_r_r) + (t_wl_r_r ge t_sa_r_r) + (t_sa_r_r ge t_wl_f_r) + (t_wl_f_r ge t_clk_f3) + (t_clk_f3 ge t_sa_f_r) + (t_wl_f_r ge t_pre_f_r) + (t_pre_f_r ge t_clk_r4)
+let order_read = (t_clk_r3 ge t_pre_r_r) + (t_pre_r_r ge t_wl_r_r) + (t_al_r ge t_wl_r_r) + (t_clk_r3 ge t_sa_r_r) + (t_sa_r_r ge t_wl_f_r) + (t_wl_f_r ge t_clk_f3) + (t_clk_f3 ge t_sa_f_r) + (t_sa_f_r ge t_pre_f_r) + (t_wl_f_r ge t_pre_f_r) + (t_pre_f_r ge t_clk_r4)
 let order_write2 = (t_clk_r4 ge t_pre_r_w2) + (t_clk_r4 ge t_we_r_w2) + (t_pre_r_w2 ge t_wl_r_w2) + (t_we_r_w2 ge t_wl_r_w2) + (t_al_w2 ge t_wl_r_w2) + (t_clk_f4 ge t_wl_f_w2) + (t_wl_f_w2 ge t_we_f_w2) + (t_we_f_w2 ge t_pre_f_w2) + (t_pre_f_w2 ge t_clk_r5)
 let order_errors = order_write1 + order_read + order_write2
 * Figures.
@@ -480,11 +480,11 @@ echo "clk_to_boost_ns = $&f"
 let f = (t_bo_r_w1 - t_wl_r_w1)*1e9
 echo "wlen_to_boost_ns = $&f"
 let f = (t_sa_r_r - t_clk_r3)*1e9
-echo "clk_to_sae_ns = $&f"
+echo "clk_to_rden_ns = $&f"
 let f = (t_sa_r_r - t_wl_r_r)*1e9
-echo "wlen_to_sae_ns = $&f"
+echo "wlen_to_rden_ns = $&f"
 let f = (t_wl_f_r - t_sa_r_r)*1e9
-echo "sae_to_wlen_off_ns = $&f"
+echo "rden_to_wlen_off_ns = $&f"
 let f = (t_wl_f_r - t_wl_r_r)*1e9
 echo "read_wordline_ns = $&f"
 let f = (t_wl_f_w1 - t_wl_r_w1)*1e9
@@ -498,7 +498,7 @@ echo "fall_to_we_off_ns = $&f"
 let f = (t_pre_f_w1 - t_clk_f2)*1e9
 echo "fall_to_pre_b_off_ns = $&f"
 let f = (t_sa_f_r - t_clk_f3)*1e9
-echo "fall_to_sae_off_ns = $&f"
+echo "fall_to_rden_off_ns = $&f"
 let f = (t_pre_f_r - t_clk_f3)*1e9
 echo "read_fall_to_pre_b_off_ns = $&f"
 let f = (t_bo_f_w1 - t_wl_f_w1)*1e9
@@ -529,8 +529,8 @@ let f = edge_wlen*1e9
 echo "edge_wlen_ns = $&f"
 let f = edge_boost*1e9
 echo "edge_boost_ns = $&f"
-let f = edge_sae*1e9
-echo "edge_sae_ns = $&f"
+let f = edge_rden*1e9
+echo "edge_rden_ns = $&f"
 let f = edge_al0*1e9
 echo "edge_al0_ns = $&f"
 let f = edge_dl0*1e9

@@ -1,4 +1,4 @@
-.subckt row_decoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt row_decoder a0 a1 a2 a3 wlen we kill wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
 
 * ADDRESS COMPLEMENTS
 XMainvn0 a0_b a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light address load
@@ -59,6 +59,27 @@ XMenn wlen_b wlen vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725
 XMenp wlen_b wlen vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ends the pulse on sixteen rows
 Cwlen wlen_b vss 5f $ enable line over sixteen rows
 
+* READ KILL
+* kill rises when the replica bitline has tripped, and each row's kill NMOS pulls its NOR output
+* down against the stack of three, so the read wordline falls three stages after kill without
+* waiting for WLEN, the enable inverter and the row NOR. The selected row's stack conducts until
+* WLEN falls, about 0.6 ns at tt, which costs less than a header in every stack.
+Ckill kill vss 5f $ kill line over sixteen rows
+
+* REPLICA ROW
+* A row driver at half of a row's size, enabled by wlen_b like every row and held off on
+* writes by we, which stays high from the clock edge until after WLEN has fallen. It is never
+* killed, so the replica bitline falls to ground and the timing output cannot fire twice.
+XMrrpw rrs1 we vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ stack of two, outer input steady before wlen
+XMrrpe rrsel wlen_b rrs1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ stack of two, nearest the output as in a row
+XMrrnw rrsel we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off on reads
+XMrrne rrsel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the replica pulse
+XMrrmn rrwl_b rrsel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the row inverter
+XMrrmp rrwl_b rrsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the row inverter
+XMrrdp rwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of the row driver
+XMrrdn rwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of the row driver
+Crwl rwl vss 3f $ with the 24 replica pass gates, half of a wordline's load
+
 * ROW 0
 XMr0pa r0s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
 XMr0pb r0s2 pb_b0 r0s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -66,10 +87,11 @@ XMr0pe r0sel wlen_b r0s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr0na r0sel pa_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr0nb r0sel pb_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr0ne r0sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr0nk r0sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr0mn r0wl_b r0sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr0mp r0wl_b r0sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr0mp r0wl_b r0sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr0dp wl0 r0wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr0dn wl0 r0wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr0dn wl0 r0wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl0 wl0 vss 10f $ wordline over sixteen columns
 
 * ROW 1
@@ -79,10 +101,11 @@ XMr1pe r1sel wlen_b r1s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr1na r1sel pa_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr1nb r1sel pb_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr1ne r1sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr1nk r1sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr1mn r1wl_b r1sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr1mp r1wl_b r1sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr1mp r1wl_b r1sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr1dp wl1 r1wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr1dn wl1 r1wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr1dn wl1 r1wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl1 wl1 vss 10f $ wordline over sixteen columns
 
 * ROW 2
@@ -92,10 +115,11 @@ XMr2pe r2sel wlen_b r2s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr2na r2sel pa_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr2nb r2sel pb_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr2ne r2sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr2nk r2sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr2mn r2wl_b r2sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr2mp r2wl_b r2sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr2mp r2wl_b r2sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr2dp wl2 r2wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr2dn wl2 r2wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr2dn wl2 r2wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl2 wl2 vss 10f $ wordline over sixteen columns
 
 * ROW 3
@@ -105,10 +129,11 @@ XMr3pe r3sel wlen_b r3s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr3na r3sel pa_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr3nb r3sel pb_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr3ne r3sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr3nk r3sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr3mn r3wl_b r3sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr3mp r3wl_b r3sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr3mp r3wl_b r3sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr3dp wl3 r3wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr3dn wl3 r3wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr3dn wl3 r3wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl3 wl3 vss 10f $ wordline over sixteen columns
 
 * ROW 4
@@ -118,10 +143,11 @@ XMr4pe r4sel wlen_b r4s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr4na r4sel pa_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr4nb r4sel pb_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr4ne r4sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr4nk r4sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr4mn r4wl_b r4sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr4mp r4wl_b r4sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr4mp r4wl_b r4sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr4dp wl4 r4wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr4dn wl4 r4wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr4dn wl4 r4wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl4 wl4 vss 10f $ wordline over sixteen columns
 
 * ROW 5
@@ -131,10 +157,11 @@ XMr5pe r5sel wlen_b r5s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr5na r5sel pa_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr5nb r5sel pb_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr5ne r5sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr5nk r5sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr5mn r5wl_b r5sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr5mp r5wl_b r5sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr5mp r5wl_b r5sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr5dp wl5 r5wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr5dn wl5 r5wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr5dn wl5 r5wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl5 wl5 vss 10f $ wordline over sixteen columns
 
 * ROW 6
@@ -144,10 +171,11 @@ XMr6pe r6sel wlen_b r6s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr6na r6sel pa_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr6nb r6sel pb_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr6ne r6sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr6nk r6sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr6mn r6wl_b r6sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr6mp r6wl_b r6sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr6mp r6wl_b r6sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr6dp wl6 r6wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr6dn wl6 r6wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr6dn wl6 r6wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl6 wl6 vss 10f $ wordline over sixteen columns
 
 * ROW 7
@@ -157,10 +185,11 @@ XMr7pe r7sel wlen_b r7s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr7na r7sel pa_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr7nb r7sel pb_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr7ne r7sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr7nk r7sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr7mn r7wl_b r7sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr7mp r7wl_b r7sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr7mp r7wl_b r7sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr7dp wl7 r7wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr7dn wl7 r7wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr7dn wl7 r7wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl7 wl7 vss 10f $ wordline over sixteen columns
 
 * ROW 8
@@ -170,10 +199,11 @@ XMr8pe r8sel wlen_b r8s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr8na r8sel pa_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr8nb r8sel pb_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr8ne r8sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr8nk r8sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr8mn r8wl_b r8sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr8mp r8wl_b r8sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr8mp r8wl_b r8sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr8dp wl8 r8wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr8dn wl8 r8wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr8dn wl8 r8wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl8 wl8 vss 10f $ wordline over sixteen columns
 
 * ROW 9
@@ -183,10 +213,11 @@ XMr9pe r9sel wlen_b r9s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 XMr9na r9sel pa_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr9nb r9sel pb_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr9ne r9sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr9nk r9sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr9mn r9wl_b r9sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr9mp r9wl_b r9sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr9mp r9wl_b r9sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr9dp wl9 r9wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr9dn wl9 r9wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr9dn wl9 r9wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl9 wl9 vss 10f $ wordline over sixteen columns
 
 * ROW 10
@@ -196,10 +227,11 @@ XMr10pe r10sel wlen_b r10s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMr10na r10sel pa_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr10nb r10sel pb_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr10ne r10sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr10nk r10sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr10mn r10wl_b r10sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr10mp r10wl_b r10sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr10mp r10wl_b r10sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr10dp wl10 r10wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr10dn wl10 r10wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr10dn wl10 r10wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl10 wl10 vss 10f $ wordline over sixteen columns
 
 * ROW 11
@@ -209,10 +241,11 @@ XMr11pe r11sel wlen_b r11s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMr11na r11sel pa_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr11nb r11sel pb_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr11ne r11sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr11nk r11sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr11mn r11wl_b r11sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr11mp r11wl_b r11sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr11mp r11wl_b r11sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr11dp wl11 r11wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr11dn wl11 r11wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr11dn wl11 r11wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl11 wl11 vss 10f $ wordline over sixteen columns
 
 * ROW 12
@@ -222,10 +255,11 @@ XMr12pe r12sel wlen_b r12s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMr12na r12sel pa_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr12nb r12sel pb_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr12ne r12sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr12nk r12sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr12mn r12wl_b r12sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr12mp r12wl_b r12sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr12mp r12wl_b r12sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr12dp wl12 r12wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr12dn wl12 r12wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr12dn wl12 r12wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl12 wl12 vss 10f $ wordline over sixteen columns
 
 * ROW 13
@@ -235,10 +269,11 @@ XMr13pe r13sel wlen_b r13s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMr13na r13sel pa_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr13nb r13sel pb_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr13ne r13sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr13nk r13sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr13mn r13wl_b r13sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr13mp r13wl_b r13sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr13mp r13wl_b r13sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr13dp wl13 r13wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr13dn wl13 r13wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr13dn wl13 r13wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl13 wl13 vss 10f $ wordline over sixteen columns
 
 * ROW 14
@@ -248,10 +283,11 @@ XMr14pe r14sel wlen_b r14s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMr14na r14sel pa_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr14nb r14sel pb_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr14ne r14sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr14nk r14sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr14mn r14wl_b r14sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr14mp r14wl_b r14sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr14mp r14wl_b r14sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr14dp wl14 r14wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr14dn wl14 r14wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr14dn wl14 r14wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl14 wl14 vss 10f $ wordline over sixteen columns
 
 * ROW 15
@@ -261,10 +297,11 @@ XMr15pe r15sel wlen_b r15s2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 XMr15na r15sel pa_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr15nb r15sel pb_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, deselect only
 XMr15ne r15sel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the pulse
+XMr15nk r15sel kill vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four times the stack of three, so the NOR output falls to about a tenth of VDD
 XMr15mn r15wl_b r15sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
-XMr15mp r15wl_b r15sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about five into the driver
+XMr15mp r15wl_b r15sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr15dp wl15 r15wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
-XMr15dn wl15 r15wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.14 ns fall into 32 pass gates at ss_cold
+XMr15dn wl15 r15wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
 Cwl15 wl15 vss 10f $ wordline over sixteen columns
 
 .ends

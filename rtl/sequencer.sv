@@ -12,7 +12,7 @@ module sequencer (
     output logic        wlen,    // wordline enable, to the row decoder
     output logic        we,      // write drivers on
     output logic        boost,   // assist kick
-    output logic        sae,     // sense amplifier enable
+    output logic        rden,    // read window, to the read timer
     output logic [3:0]  al,
     output logic [15:0] dl
 );
@@ -59,23 +59,23 @@ module sequencer (
     //   pre_b  clk rise to F+3D                  (ga | g3) & rst_n
     //   we     clk rise to F+2D, writes          gclk_w & rst_n | g2 & wr_q
     //   wlen   D to F on writes, D to 3D on reads ga & g1 & (wr_q | !g3)
-    //   sae    2D to F, reads                    ga & g2 & !wr_q
+    //   rden   D to F, reads                     ga & g1 & !wr_q
     //   boost  3D to F+D, assisted writes        g1 & g3 & bo_q
     // No two clock inputs of a gate move together, and wr_q and bo_q change only while a later tap
-    // still holds their gates off, so no control can glitch. A read closes its wordline one cell
-    // after SAE. At tt the cell still discharges the bitline fully in that time.
-    logic pre_n, we_n, wlen_n, sae_n, boost_n;
+    // still holds their gates off, so no control can glitch. SAE and the end of the read wordline
+    // come from the read timer inside rden. WLEN still falls at 3D on reads and so deselects the row
+    // before rden releases the kill at F.
+    logic pre_n, we_n, wlen_n, rden_n, boost_n;
     sky130_fd_sc_hd__o21ai_2  u_pre   (.A1(ga), .A2(g3), .B1(rst_n), .Y(pre_n));
     sky130_fd_sc_hd__a22oi_2  u_we    (.A1(g2), .A2(wr_q), .B1(gclk_w), .B2(rst_n), .Y(we_n));
     sky130_fd_sc_hd__o211ai_2 u_wlen  (.A1(wr_q), .A2(g3_n), .B1(g1), .C1(ga), .Y(wlen_n));
-    sky130_fd_sc_hd__nand3b_2 u_sae   (.A_N(wr_q), .B(g2), .C(ga), .Y(sae_n));
+    sky130_fd_sc_hd__nand3b_2 u_rden  (.A_N(wr_q), .B(g1), .C(ga), .Y(rden_n));
     sky130_fd_sc_hd__nand3_2  u_boost (.A(bo_q), .B(g3), .C(g1), .Y(boost_n));
 
     // Line drivers, sized for the loads of sixteen columns (gates and wire, schematic estimate).
-    // sae carries every sense amplifier's tail and reset gates, so it gets the largest inverter.
     sky130_fd_sc_hd__clkinv_8  u_drv_pre   (.A(pre_n),   .Y(pre_b));  // 46 fF
     sky130_fd_sc_hd__clkinv_8  u_drv_we    (.A(we_n),    .Y(we));     // 59 fF
-    sky130_fd_sc_hd__clkinv_16 u_drv_sae   (.A(sae_n),   .Y(sae));    // 220 fF
+    sky130_fd_sc_hd__clkinv_2  u_drv_rden  (.A(rden_n),  .Y(rden));   // 15 fF, two gates of the read timer
     sky130_fd_sc_hd__clkinv_8  u_drv_boost (.A(boost_n), .Y(boost));  // 56 fF
     sky130_fd_sc_hd__clkinv_8  u_drv_wlen  (.A(wlen_n),  .Y(wlen));   // 40 fF, the row decoder
 

@@ -1,0 +1,75 @@
+finassist read timing: wordline, SAE and the bit 15 split on the two reads of the access stimulus
+.param vdd=1.4
+.include ../cells/sram16x16.sp
+.include stimulus/access.sp
+.include macro_harness.sp
+.csparam vhalf={vdd/2} v10={vdd/10} v90={0.9*vdd} read0={edge3} read1={edge4}
+
+.tran 20p {stop_time} 0 50p
+
+.control
+save q15 xmem.pre_b xmem.wl0 xmem.wl15 xmem.sae xmem.bl15 xmem.blb15 xmem.xper.kill xmem.xper.rwl xmem.xper.xtimer.rbl
+save i(vseq) i(vdec) i(vcol)
+run
+
+* EACH READ
+foreach read 0 1
+  if $read eq 0
+    let start = read0
+    let row = 0
+  else
+    let start = read1
+    let row = 15
+  end
+  meas tran wl_on when v(xmem.wl$&row)=$&vhalf rise=1 td=$&start
+  meas tran wl_off when v(xmem.wl$&row)=$&vhalf fall=1 td=$&start
+  meas tran rwl_on when v(xmem.xper.rwl)=$&vhalf rise=1 td=$&start
+  meas tran rbl_trip when v(xmem.xper.xtimer.rbl)=$&vhalf fall=1 td=$&start
+  meas tran kill_on when v(xmem.xper.kill)=$&vhalf rise=1 td=$&start
+  meas tran pre_off when v(xmem.pre_b)=$&vhalf fall=1 td=$&start
+  meas tran sae_on when v(xmem.sae)=$&vhalf rise=1 td=$&start
+  meas tran sae_off when v(xmem.sae)=$&vhalf fall=1 td=$&start
+  meas tran sae_edge trig v(xmem.sae) val=$&v10 rise=1 td=$&start targ v(xmem.sae) val=$&v90 rise=1 td=$&start
+  meas tran bl_at find v(xmem.bl15) at=$&sae_on
+  meas tran blb_at find v(xmem.blb15) at=$&sae_on
+  meas tran bl_min min v(xmem.bl15) from=$&start to=$&sae_off
+  meas tran blb_min min v(xmem.blb15) from=$&start to=$&sae_off
+  meas tran q_at trig v(xmem.wl$&row) val=$&vhalf rise=1 td=$&start targ v(q15) val=$&vhalf cross=1 td=$&start
+  let split = 1e3 * abs(bl_at - blb_at)
+  let f = 1e9 * (rbl_trip - wl_on)
+  echo "read$read wl_to_rbl_half_ns = $&f"
+  let f = 1e9 * (kill_on - wl_on)
+  echo "read$read wl_to_kill_ns = $&f"
+  let f = 1e9 * (pre_off - sae_off)
+  echo "read$read sae_off_to_precharge_ns = $&f"
+  let f = 1e9 * (sae_on - wl_on)
+  echo "read$read wl_to_sae_ns = $&f"
+  let f = 1e9 * (rwl_on - wl_on)
+  echo "read$read wl_to_rwl_ns = $&f"
+  let f = 1e9 * (wl_off - sae_on)
+  echo "read$read sae_to_wl_off_ns = $&f"
+  let f = 1e9 * (wl_off - wl_on)
+  echo "read$read wordline_ns = $&f"
+  let f = 1e9 * sae_edge
+  echo "read$read sae_edge_ns = $&f"
+  let f = 1e9 * (sae_off - start)
+  echo "read$read clk_to_sae_off_ns = $&f"
+  echo "read$read split_mv = $&split"
+  let f = min(bl_min, blb_min)
+  echo "read$read bitline_min_v = $&f"
+  let f = 1e9 * q_at
+  echo "read$read read_ns = $&f"
+end
+
+* SUPPLY CHARGE OVER THE TWO READS
+meas tran qseq integ i(vseq) from=$&read0 to=$&read1
+meas tran qdec integ i(vdec) from=$&read0 to=$&read1
+meas tran qcol integ i(vcol) from=$&read0 to=$&read1
+let f = -1e12 * qseq * vhalf * 2
+echo "read_energy_seq_pj = $&f"
+let f = -1e12 * qdec * vhalf * 2
+echo "read_energy_dec_pj = $&f"
+let f = -1e12 * qcol * vhalf * 2
+echo "read_energy_col_pj = $&f"
+.endc
+.end

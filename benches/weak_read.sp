@@ -1,0 +1,42 @@
+finassist weak read: bit 15 of row 0 read with the pass gate and pull-down that discharge BLB shifted to 3.5 sigma of low current
+.param vdd=1.4
+.include ../cells/sram16x16.sp
+.include stimulus/access.sp
+.include macro_harness.sp
+.csparam vhalf={vdd/2} read_start={edge3} sample_at={edge3 + 18n}
+
+* Threshold sigma of the kit's mismatch, measured at tt from 300 fixed-seed samples of each size
+* at equal current density: 58.4 mV for 0.42/0.15 and 23.8 mV for 0.84/0.15.
+.csparam pg_shift={3.5 * 58.4m} pd_shift={3.5 * 23.8m}
+
+.tran 20p {stop_time} 0 50p
+
+.control
+save q15 xmem.sae xmem.bl15 xmem.blb15
+
+* WEAK CELL
+* Row 0 holds a 1 in bit 15, so its read discharges BLB through PG2 and PD2. The shift is added to
+* the delvto that the kit's model already sets for the corner.
+let pg_base = @m.xmem.xcol15.xcore.xcell0.xpg2.msky130_fd_pr__nfet_01v8[delvto]
+let pd_base = @m.xmem.xcol15.xcore.xcell0.xpd2.msky130_fd_pr__nfet_01v8[delvto]
+let pg_new = pg_base + pg_shift
+let pd_new = pd_base + pd_shift
+alter @m.xmem.xcol15.xcore.xcell0.xpg2.msky130_fd_pr__nfet_01v8[delvto] = $&pg_new
+alter @m.xmem.xcol15.xcore.xcell0.xpd2.msky130_fd_pr__nfet_01v8[delvto] = $&pd_new
+let pg_check = @m.xmem.xcol15.xcore.xcell0.xpg2.msky130_fd_pr__nfet_01v8[delvto]
+let pd_check = @m.xmem.xcol15.xcore.xcell0.xpd2.msky130_fd_pr__nfet_01v8[delvto]
+echo "pass_gate_delvto_v = $&pg_check"
+echo "pull_down_delvto_v = $&pd_check"
+run
+
+* SPLIT AND DATA
+meas tran sae_at when v(xmem.sae)=$&vhalf rise=1 td=$&read_start
+meas tran bl_at find v(xmem.bl15) at=$&sae_at
+meas tran blb_at find v(xmem.blb15) at=$&sae_at
+meas tran q_at find v(q15) at=$&sample_at
+let weak_split_mv = 1e3 * (bl_at - blb_at)
+let weak_read_errors = q_at lt vhalf
+echo "weak_split_mv = $&weak_split_mv"
+echo "weak_read_errors = $&weak_read_errors"
+.endc
+.end
