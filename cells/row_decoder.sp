@@ -70,15 +70,15 @@ Ckill kill vss 5f $ kill line over sixteen rows
 * A row driver at half of a row's size, enabled by wlen_b like every row and held off on
 * writes by we, which stays high from the clock edge until after WLEN has fallen. It is never
 * killed, so the replica bitline falls to ground and the timing output cannot fire twice.
-XMrrpw rrs1 we vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ stack of two, outer input steady before wlen
-XMrrpe rrsel wlen_b rrs1 vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ stack of two, nearest the output as in a row
+XMrrpw rrs1 we vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ stack of two at 0.7: half the pull-up of a row's stack of three at 2
+XMrrpe rrsel wlen_b rrs1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ nearest the output as in a row
 XMrrnw rrsel we vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off on reads
 XMrrne rrsel wlen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, ends the replica pulse
 XMrrmn rrwl_b rrsel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the row inverter
-XMrrmp rrwl_b rrsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the row inverter
+XMrrmp rrwl_b rrsel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of the row inverter
 XMrrdp rwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of the row driver
-XMrrdn rwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ half of the row driver
-Crwl rwl vss 3f $ with the 24 replica pass gates, half of a wordline's load
+XMrrdn rwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the row driver
+Crwl rwl vss 4f $ half of a wordline's wire, less the eight pass gates beyond half of a row's
 
 * ROW 0
 XMr0pa r0s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
