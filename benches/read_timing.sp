@@ -37,28 +37,28 @@ foreach read 0 1
   meas tran q_at trig v(xmem.wl$&row) val=$&vhalf rise=1 td=$&start targ v(q15) val=$&vhalf cross=1 td=$&start
   let split = 1e3 * abs(bl_at - blb_at)
   let f = 1e9 * (rbl_trip - wl_on)
-  echo "read$read wl_to_rbl_half_ns = $&f"
+  echo "wl_to_rbl_half_ns_read$read = $&f"
   let f = 1e9 * (kill_on - wl_on)
-  echo "read$read wl_to_kill_ns = $&f"
+  echo "wl_to_kill_ns_read$read = $&f"
   let f = 1e9 * (pre_off - sae_off)
-  echo "read$read sae_off_to_precharge_ns = $&f"
+  echo "sae_off_to_precharge_ns_read$read = $&f"
   let f = 1e9 * (sae_on - wl_on)
-  echo "read$read wl_to_sae_ns = $&f"
+  echo "wl_to_sae_ns_read$read = $&f"
   let f = 1e9 * (rwl_on - wl_on)
-  echo "read$read wl_to_rwl_ns = $&f"
+  echo "wl_to_rwl_ns_read$read = $&f"
   let f = 1e9 * (wl_off - sae_on)
-  echo "read$read sae_to_wl_off_ns = $&f"
+  echo "sae_to_wl_off_ns_read$read = $&f"
   let f = 1e9 * (wl_off - wl_on)
-  echo "read$read wordline_ns = $&f"
+  echo "wordline_ns_read$read = $&f"
   let f = 1e9 * sae_edge
-  echo "read$read sae_edge_ns = $&f"
+  echo "sae_edge_ns_read$read = $&f"
   let f = 1e9 * (sae_off - start)
-  echo "read$read clk_to_sae_off_ns = $&f"
-  echo "read$read split_mv = $&split"
+  echo "clk_to_sae_off_ns_read$read = $&f"
+  echo "split_mv_read$read = $&split"
   let f = min(bl_min, blb_min)
-  echo "read$read bitline_min_v = $&f"
+  echo "bitline_min_v_read$read = $&f"
   let f = 1e9 * q_at
-  echo "read$read read_ns = $&f"
+  echo "read_ns_read$read = $&f"
 end
 
 * SUPPLY CHARGE OVER THE TWO READS
