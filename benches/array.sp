@@ -12,12 +12,46 @@ save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7
 save xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
 save xmem.sae xmem.bl15 xmem.blb15
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xmem.xcol{$bit}.xcore.xcell{$row}.q
   end
 end
+
+* Bit 15 is the drawn column, whose flat names are mapped only from literal probes.
+save v(xmem.xcol15.xcore.xcell0.q)
+save v(xmem.xcol15.xcore.xcell1.q)
+save v(xmem.xcol15.xcore.xcell2.q)
+save v(xmem.xcol15.xcore.xcell3.q)
+save v(xmem.xcol15.xcore.xcell4.q)
+save v(xmem.xcol15.xcore.xcell5.q)
+save v(xmem.xcol15.xcore.xcell6.q)
+save v(xmem.xcol15.xcore.xcell7.q)
+save v(xmem.xcol15.xcore.xcell8.q)
+save v(xmem.xcol15.xcore.xcell9.q)
+save v(xmem.xcol15.xcore.xcell10.q)
+save v(xmem.xcol15.xcore.xcell11.q)
+save v(xmem.xcol15.xcore.xcell12.q)
+save v(xmem.xcol15.xcore.xcell13.q)
+save v(xmem.xcol15.xcore.xcell14.q)
+save v(xmem.xcol15.xcore.xcell15.q)
 run
+let cell15_0 = v(xmem.xcol15.xcore.xcell0.q)
+let cell15_1 = v(xmem.xcol15.xcore.xcell1.q)
+let cell15_2 = v(xmem.xcol15.xcore.xcell2.q)
+let cell15_3 = v(xmem.xcol15.xcore.xcell3.q)
+let cell15_4 = v(xmem.xcol15.xcore.xcell4.q)
+let cell15_5 = v(xmem.xcol15.xcore.xcell5.q)
+let cell15_6 = v(xmem.xcol15.xcore.xcell6.q)
+let cell15_7 = v(xmem.xcol15.xcore.xcell7.q)
+let cell15_8 = v(xmem.xcol15.xcore.xcell8.q)
+let cell15_9 = v(xmem.xcol15.xcore.xcell9.q)
+let cell15_10 = v(xmem.xcol15.xcore.xcell10.q)
+let cell15_11 = v(xmem.xcol15.xcore.xcell11.q)
+let cell15_12 = v(xmem.xcol15.xcore.xcell12.q)
+let cell15_13 = v(xmem.xcol15.xcore.xcell13.q)
+let cell15_14 = v(xmem.xcol15.xcore.xcell14.q)
+let cell15_15 = v(xmem.xcol15.xcore.xcell15.q)
 
 * READ DATA
 * Read access n of pass p is access 32p + 16 + n; Q is sampled late in that period.
@@ -34,7 +68,11 @@ foreach pass 0 1
       if (qread gt vhalf) ne want
         let read_errors = read_errors + 1
       end
-      meas tran qcell find v(xmem.xcol{$bit}.xcore.xcell{$row}.q) at=$&written
+      if $bit = 15
+        meas tran qcell find cell15_$row at=$&written
+      else
+        meas tran qcell find v(xmem.xcol{$bit}.xcore.xcell{$row}.q) at=$&written
+      end
       if (qcell gt vhalf) ne want
         let stored_errors = stored_errors + 1
       end

@@ -39,8 +39,10 @@ Xbufwe we_src 0 0 vstim vstim we sky130_fd_sc_hd__buf_2
 Xdec a0 a1 a2 a3 wlen we kill wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 
 * WORDLINE LOADS
-* Each wordline carries the gates of its 32 pass gates, with drain and source grounded for the full gate capacitance. The wire is in the decoder cell.
+* Each wordline carries the gates of its 32 pass gates, with drain and source grounded for the full
+* gate capacitance, and the wiring of sixteen columns (1.8 fF each, as extracted from the drawn column).
 .subckt pass_gates wl vss
+Cwire wl vss 28.8f
 XM0 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM1 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM2 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

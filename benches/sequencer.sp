@@ -78,32 +78,33 @@ xdut clk_i rst_i cen_i wen_i assist_i a0_i a1_i a2_i a3_i
 + pre_b wlen we boost rden al0 al1 al2 al3
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vseq 0 sequencer
 
-* Estimated loads: each control spans sixteen columns; wlen goes to the row decoder.
-cpre_b pre_b 0 46f
-cwe we 0 59f
-cboost boost 0 56f
+* Loads: the gates of sixteen columns with the wiring extracted from the drawn column (1.8 fF on
+* pre_b, 6.7 fF on we, 4.1 fF on boost and 5.8 fF on each dl, per column); wlen goes to the row decoder.
+cpre_b pre_b 0 67f
+cwe we 0 158f
+cboost boost 0 114f
 crden rden 0 15f
 cwlen wlen 0 40f
 cal0 al0 0 11f
 cal1 al1 0 11f
 cal2 al2 0 11f
 cal3 al3 0 11f
-cdl0 dl0 0 5f
-cdl1 dl1 0 5f
-cdl2 dl2 0 5f
-cdl3 dl3 0 5f
-cdl4 dl4 0 5f
-cdl5 dl5 0 5f
-cdl6 dl6 0 5f
-cdl7 dl7 0 5f
-cdl8 dl8 0 5f
-cdl9 dl9 0 5f
-cdl10 dl10 0 5f
-cdl11 dl11 0 5f
-cdl12 dl12 0 5f
-cdl13 dl13 0 5f
-cdl14 dl14 0 5f
-cdl15 dl15 0 5f
+cdl0 dl0 0 11f
+cdl1 dl1 0 11f
+cdl2 dl2 0 11f
+cdl3 dl3 0 11f
+cdl4 dl4 0 11f
+cdl5 dl5 0 11f
+cdl6 dl6 0 11f
+cdl7 dl7 0 11f
+cdl8 dl8 0 11f
+cdl9 dl9 0 11f
+cdl10 dl10 0 11f
+cdl11 dl11 0 11f
+cdl12 dl12 0 11f
+cdl13 dl13 0 11f
+cdl14 dl14 0 11f
+cdl15 dl15 0 11f
 
 .tran 10p {6*per}
 

@@ -78,7 +78,7 @@ XMrrmn rrwl_b rrsel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 XMrrmp rrwl_b rrsel vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of the row inverter
 XMrrdp rwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of the row driver
 XMrrdn rwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the row driver
-Crwl rwl vss 4f $ half of a wordline's wire, less the eight pass gates beyond half of a row's
+Crwl rwl vss 10f $ half of a wordline's wire (29.8 fF over sixteen columns), less the eight pass gates beyond half of a row's
 
 * ROW 0
 XMr0pa r0s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -92,7 +92,7 @@ XMr0mn r0wl_b r0sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr0mp r0wl_b r0sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr0dp wl0 r0wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr0dn wl0 r0wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl0 wl0 vss 10f $ wordline over sixteen columns
+Cwl0 wl0 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 1
 XMr1pa r1s1 pa_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -106,7 +106,7 @@ XMr1mn r1wl_b r1sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr1mp r1wl_b r1sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr1dp wl1 r1wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr1dn wl1 r1wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl1 wl1 vss 10f $ wordline over sixteen columns
+Cwl1 wl1 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 2
 XMr2pa r2s1 pa_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -120,7 +120,7 @@ XMr2mn r2wl_b r2sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr2mp r2wl_b r2sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr2dp wl2 r2wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr2dn wl2 r2wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl2 wl2 vss 10f $ wordline over sixteen columns
+Cwl2 wl2 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 3
 XMr3pa r3s1 pa_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -134,7 +134,7 @@ XMr3mn r3wl_b r3sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr3mp r3wl_b r3sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr3dp wl3 r3wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr3dn wl3 r3wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl3 wl3 vss 10f $ wordline over sixteen columns
+Cwl3 wl3 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 4
 XMr4pa r4s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -148,7 +148,7 @@ XMr4mn r4wl_b r4sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr4mp r4wl_b r4sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr4dp wl4 r4wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr4dn wl4 r4wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl4 wl4 vss 10f $ wordline over sixteen columns
+Cwl4 wl4 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 5
 XMr5pa r5s1 pa_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -162,7 +162,7 @@ XMr5mn r5wl_b r5sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr5mp r5wl_b r5sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr5dp wl5 r5wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr5dn wl5 r5wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl5 wl5 vss 10f $ wordline over sixteen columns
+Cwl5 wl5 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 6
 XMr6pa r6s1 pa_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -176,7 +176,7 @@ XMr6mn r6wl_b r6sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr6mp r6wl_b r6sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr6dp wl6 r6wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr6dn wl6 r6wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl6 wl6 vss 10f $ wordline over sixteen columns
+Cwl6 wl6 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 7
 XMr7pa r7s1 pa_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -190,7 +190,7 @@ XMr7mn r7wl_b r7sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr7mp r7wl_b r7sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr7dp wl7 r7wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr7dn wl7 r7wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl7 wl7 vss 10f $ wordline over sixteen columns
+Cwl7 wl7 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 8
 XMr8pa r8s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -204,7 +204,7 @@ XMr8mn r8wl_b r8sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr8mp r8wl_b r8sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr8dp wl8 r8wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr8dn wl8 r8wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl8 wl8 vss 10f $ wordline over sixteen columns
+Cwl8 wl8 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 9
 XMr9pa r9s1 pa_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -218,7 +218,7 @@ XMr9mn r9wl_b r9sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XMr9mp r9wl_b r9sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr9dp wl9 r9wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr9dn wl9 r9wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl9 wl9 vss 10f $ wordline over sixteen columns
+Cwl9 wl9 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 10
 XMr10pa r10s1 pa_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -232,7 +232,7 @@ XMr10mn r10wl_b r10sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr10mp r10wl_b r10sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr10dp wl10 r10wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr10dn wl10 r10wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl10 wl10 vss 10f $ wordline over sixteen columns
+Cwl10 wl10 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 11
 XMr11pa r11s1 pa_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -246,7 +246,7 @@ XMr11mn r11wl_b r11sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr11mp r11wl_b r11sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr11dp wl11 r11wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr11dn wl11 r11wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl11 wl11 vss 10f $ wordline over sixteen columns
+Cwl11 wl11 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 12
 XMr12pa r12s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -260,7 +260,7 @@ XMr12mn r12wl_b r12sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr12mp r12wl_b r12sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr12dp wl12 r12wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr12dn wl12 r12wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl12 wl12 vss 10f $ wordline over sixteen columns
+Cwl12 wl12 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 13
 XMr13pa r13s1 pa_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -274,7 +274,7 @@ XMr13mn r13wl_b r13sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr13mp r13wl_b r13sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr13dp wl13 r13wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr13dn wl13 r13wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl13 wl13 vss 10f $ wordline over sixteen columns
+Cwl13 wl13 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 14
 XMr14pa r14s1 pa_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -288,7 +288,7 @@ XMr14mn r14wl_b r14sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr14mp r14wl_b r14sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr14dp wl14 r14wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr14dn wl14 r14wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl14 wl14 vss 10f $ wordline over sixteen columns
+Cwl14 wl14 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 * ROW 15
 XMr15pa r15s1 pa_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
@@ -302,6 +302,6 @@ XMr15mn r15wl_b r15sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMr15mp r15wl_b r15sel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lifts the driver input in about 45 ps at tt, which ends a read
 XMr15dp wl15 r15wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.17 ns rise into 32 pass gates at ss_cold
 XMr15dn wl15 r15wl_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ read ends on this edge: 35 ps fall at tt into 32 pass gates
-Cwl15 wl15 vss 10f $ wordline over sixteen columns
+Cwl15 wl15 vss 1f $ wire from the driver to bit 0; each column carries its own segment
 
 .ends
