@@ -155,3 +155,51 @@ The first DRC-clean layout under the kit's KLayout deck still failed Magic's ful
 spacing (1.34 um in Magic against 0.5 um), via 2 enclosure on a 0.26 um metal 2 rail, poly
 extension past a diffusion jog at the pull-down gate, and the latch-up tap distance, which
 needed a second substrate tap in every cell. Each was fixed in the geometry.
+
+Read wordline ended through a shared footer
+-------------------------------------------
+
+The first swing-limited read gated each row inverter with a shared footer and a PMOS on
+``kill_b`` in each row. The pull-down stayed on until ``kill_b`` fell below the NMOS threshold,
+so the wordline fell 0.38 ns after ``kill_b`` at ss_cold, and the bitline still reached 0.25 V
+at tt. A shared kill header above the row NOR stacks avoided that, but slowed every wordline rise
+by 0.1 ns at ss_cold.
+
+Fix: a kill NMOS on each row's NOR output, which fights the selected row's stack of three PMOS
+until WLEN falls (about 0.6 ns at tt). The ``decoder`` bench gives 0.15 ns (tt) and 0.38 ns
+(ss_cold) from kill to the wordline's fall.
+
+Replica row leading the wordline
+--------------------------------
+
+Once the row inverters and drivers were enlarged for the kill, the replica row, still at the old
+size, led the real wordline by 0.08 ns at tt and 0.24 ns at ss_cold. SAE then fired early and the
+split at ss_cold fell to 426 mV in a scratch run.
+
+Fix: the replica row is exactly half of a row, with half a wordline's wire, so the skew is under
+50 ps at every corner run (``decoder`` bench, rwl_skew_ns).
+
+Swing-limited read saves little current
+---------------------------------------
+
+With SAE timed by the replica bitline, the wordline stays open 0.23 ns at tt (1.18 ns before)
+and 0.54 ns at ss_cold (2.37 ns), but the split at SAE is still about 1 V, because the kill takes
+about 0.2 ns of logic against a cell that drains several volts per nanosecond. After SAE both
+floating bitlines also droop by 0.4 to 0.5 V from the sense amplifier's kickback before the
+precharge. On the schematic the column supply fell only from 0.184 to 0.177 mA, and the
+supply current from 0.3036 to 0.3128 mA with the replica and its SAE driver added.
+
+Fix: none yet. The supply current stays pending with its figure (see Supply current over its
+limit).
+
+Control edges slow with the extracted wiring
+--------------------------------------------
+
+The drawn column carries 6.7 fF of wiring on WE, 4.1 fF on BOOST and 5.8 fF on its data line,
+against 0.5 to 1 fF in the first estimate, because each control runs a full-pitch metal 1 track
+in every device row that uses it. With those loads the ``sequencer`` bench at ss_cold gives
+10-90% edges of 0.69 ns on WE, 0.53 ns on BOOST, 0.32 ns on PRE_B and 0.58 ns on DL, against the
+0.3 ns that the plan asks. No order, pulse, glitch or data error follows at any corner run.
+
+Fix: none yet. A larger driver costs supply current, which is over its limit, so the wiring is
+to be shortened first (one track a control across the column).
