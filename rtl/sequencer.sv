@@ -72,18 +72,18 @@ module sequencer (
     sky130_fd_sc_hd__nand3b_2 u_rden  (.A_N(wr_q), .B(g1), .C(ga), .Y(rden_n));
     sky130_fd_sc_hd__nand3_2  u_boost (.A(bo_q), .B(g3), .C(g1), .Y(boost_n));
 
-    // Line drivers, sized for the loads of sixteen columns (gates and wire, schematic estimate).
-    sky130_fd_sc_hd__clkinv_8  u_drv_pre   (.A(pre_n),   .Y(pre_b));  // 46 fF
-    sky130_fd_sc_hd__clkinv_8  u_drv_we    (.A(we_n),    .Y(we));     // 59 fF
+    // Line drivers, for the loads of sixteen columns (gates and the wiring of the drawn column).
+    sky130_fd_sc_hd__clkinv_8  u_drv_pre   (.A(pre_n),   .Y(pre_b));  // 67 fF
+    sky130_fd_sc_hd__clkinv_8  u_drv_we    (.A(we_n),    .Y(we));     // 158 fF
     sky130_fd_sc_hd__clkinv_2  u_drv_rden  (.A(rden_n),  .Y(rden));   // 15 fF, two gates of the read timer
-    sky130_fd_sc_hd__clkinv_8  u_drv_boost (.A(boost_n), .Y(boost));  // 56 fF
+    sky130_fd_sc_hd__clkinv_8  u_drv_boost (.A(boost_n), .Y(boost));  // 114 fF
     sky130_fd_sc_hd__clkinv_8  u_drv_wlen  (.A(wlen_n),  .Y(wlen));   // 40 fF, the row decoder
 
     for (genvar i = 0; i < 4; i++) begin : g_al
         sky130_fd_sc_hd__buf_4 u_drv (.A(al_q[i]), .X(al[i]));       // 15 fF
     end
 
-    // Each dl bit reaches one write driver (about 5 fF), so the register drives it alone.
+    // Each dl bit reaches one write driver (about 11 fF with its wiring), so the register drives it alone.
     assign dl = dl_q;
 
 endmodule
