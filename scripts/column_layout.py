@@ -165,6 +165,22 @@ def transistor(canvas, x, base, direction, kind, drain, gate, source, w, l, fing
     return x + width, terminals
 
 
+def strap_positions(x, entry, flip):
+    """The channel, net and x of every strap of a device drawn from x, as transistor() places them."""
+    _, drain, gate, source, _, length, fingers = entry
+    if flip:
+        drain, source = source, drain
+    found = []
+    cx = x + DIFF_END + CONTACT / 2
+    for index in range(fingers + 1):
+        found.append(("diff", source if index % 2 == 0 else drain, cx))
+        if index < fingers:
+            gx = cx + CONTACT / 2 + GATE_GAP + length / 2
+            found.append(("gate", gate, gx))
+            cx = gx + length / 2 + GATE_GAP + CONTACT / 2
+    return found
+
+
 def tap(canvas, x, base, direction, net):
     canvas.box("tap", x, base, x + TAP, base + direction * TAP)
     cy = base + direction * TAP / 2
@@ -192,7 +208,7 @@ def device_width(entry):
 class Block:
     """Rows of devices, each between a gate channel and a diffusion channel of metal 1 tracks."""
 
-    def __init__(self, canvas, y, ports, pinned=None, pairs=(), centre=()):
+    def __init__(self, canvas, y, ports, pinned=None, pairs=(), centre=(), mirrored=False, twins=()):
         self.canvas = canvas
         self.start = y
         self.y = y
@@ -200,28 +216,87 @@ class Block:
         self.pinned = pinned or {}
         self.pairs = pairs
         self.centre = centre
+        self.twins = twins  # nets with a riser on each side, at mirrored slots
+        self.mirrored = mirrored  # pairs get mirror-image tracks and risers of equal length
         self.tracks = {}  # (net, track y) -> strap x positions
+        self.channel = {}  # (net, track y) -> channel number
+        self.channels = 0
+        self.turns = {}
+        self.partner = {}
+        for first, second in pairs:
+            self.partner[first] = (first, 0)
+            self.partner[second] = (first, 1)
 
     def order(self, net):
-        return (0 if net in self.ports else 1, net)
+        if self.mirrored and net in self.partner:
+            return (0 if net in self.ports else 1,) + self.partner[net]
+        return (0 if net in self.ports else 1, net, 0)
+
+    def arrange(self, nets, channel, straps, outward=True):
+        """Tracks of one channel, listed upwards, so outward when the channel lies above the devices.
+        The nets of a pair share a track when each stays on its own side. Pairs that cross enclose
+        the other signals, and take turns on the track next to the devices. The rails go outermost,
+        where they shield the channel from its neighbour."""
+        if not self.mirrored:
+            return [(net,) for net in nets]
+        rails, shared, near, far, others = [], [], [], [], []
+        for net in nets:
+            if net in ("vdd", "vss"):
+                rails.append((net,))
+                continue
+            if net not in self.partner:
+                others.append((net,))
+                continue
+            first, index = self.partner[net]
+            second = next(b for a, b in self.pairs if a == first)
+            if index == 1 and first in nets:
+                continue
+            if second not in nets or first not in nets:
+                others.append((net,))
+            elif (max(straps[(channel, first)]) < PITCH / 2 - 0.45
+                  and min(straps[(channel, second)]) > PITCH / 2 + 0.45):
+                shared.append((first, second))
+            else:
+                turn = self.turns.get(first, 0)
+                self.turns[first] = turn + 1
+                ends = [(first,), (second,)] if turn % 2 == 0 else [(second,), (first,)]
+                near.append(ends[0])
+                far.insert(0, ends[1])
+        tracks = shared + near + others + far + rails
+        return tracks if outward else tracks[::-1]
 
     def row(self, kind, names, devices, gates_down, with_tap=True, flipped=(), gate_order=None):
+        """with_tap is True for a tap on the left, False for none, or "both" for one at each end."""
         canvas = self.canvas
         entries = [devices.get(name, DUMMY) for name in names]
         row_w = sum(device_width(e) for e in entries) + DEVICE_GAP * (len(names) - 1)
-        if with_tap:
-            row_w += TAP + TAP_GAP
+        taps = 2 if with_tap == "both" else int(bool(with_tap))
+        row_w += taps * (TAP + TAP_GAP)
         if row_w > PITCH - 2 * EDGE:
             raise RuntimeError(f"row {names} is {row_w:.2f} um wide")
         tallest = max(e[4] / e[6] for e in entries)
         rail = "vss" if kind == "n" else "vdd"
 
         # channels and rows
-        gate_nets = gate_order or sorted({e[2] for e in entries}, key=self.order)
+        x = (PITCH - row_w) / 2
+        straps = {}
+        if with_tap:
+            straps.setdefault(("diff", rail), []).append(x + TAP / 2)
+            x += TAP + TAP_GAP
+        for name, entry in zip(names, entries):
+            for channel, net, strap_x in strap_positions(x, entry, name in flipped):
+                straps.setdefault((channel, net), []).append(strap_x)
+            x += device_width(entry) + DEVICE_GAP
+        gate_nets = sorted({e[2] for e in entries}, key=self.order)
         diff_nets = sorted({n for e in entries for n in (e[1], e[3])} | {rail}, key=self.order)
-        below, above = (gate_nets, diff_nets) if gates_down else (diff_nets, gate_nets)
+        gate_tracks = [(net,) for net in gate_order] if gate_order else self.arrange(
+            gate_nets, "gate", straps, outward=not gates_down)
+        diff_tracks = self.arrange(diff_nets, "diff", straps, outward=gates_down)
+        below, above = (gate_tracks, diff_tracks) if gates_down else (diff_tracks, gate_tracks)
         bottom = self.y
-        below_y = {net: bottom + 0.35 + i * TRACK for i, net in enumerate(below)}
+        below_y = {net: bottom + 0.35 + i * TRACK for i, track in enumerate(below) for net in track}
+        below_channel, above_channel = self.channels, self.channels + 1
+        self.channels += 2
         edge = bottom + 0.35 + (len(below) - 1) * TRACK + 0.13
         if gates_down:
             direction = 1
@@ -231,7 +306,7 @@ class Block:
             direction = -1
             base = edge + 0.45 + tallest
             top = base + 0.55
-        above_y = {net: top + 0.63 + i * TRACK for i, net in enumerate(above)}
+        above_y = {net: top + 0.63 + i * TRACK for i, track in enumerate(above) for net in track}
         self.y = top + 0.63 + (len(above) - 1) * TRACK + 0.35
 
         # devices
@@ -249,14 +324,23 @@ class Block:
             terminals += found
             x += DEVICE_GAP
         diff_right = x - DEVICE_GAP
+        if taps == 2:
+            right_split = diff_right + TAP_GAP / 2
+            tap_right = diff_right + TAP_GAP
+            _, found = tap(canvas, tap_right, base, direction, rail)
+            terminals += found
 
         # implants and well
         implant, other = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
         far = base + direction * tallest
         low = split if with_tap else diff_left - 0.13
-        canvas.box(implant, low, base - direction * 0.13, diff_right + 0.13, far + direction * 0.13)
+        high = right_split if taps == 2 else diff_right + 0.13
+        canvas.box(implant, low, base - direction * 0.13, high, far + direction * 0.13)
         if with_tap:
             canvas.box(other, tap_left - 0.13, base - direction * 0.13, split, base + direction * (TAP + 0.13))
+        if taps == 2:
+            canvas.box(other, right_split, base - direction * 0.13, tap_right + TAP + 0.13,
+                       base + direction * (TAP + 0.13))
         if kind == "p":
             canvas.box("nwell", 0, bottom, PITCH, self.y)
         pad = base - direction * 0.385
@@ -267,6 +351,7 @@ class Block:
             track_y = above_y[net] if facing > 0 else below_y[net]
             stub(canvas, tx, ty, track_y)
             self.tracks.setdefault((net, track_y), []).append(tx)
+            self.channel[(net, track_y)] = above_channel if facing > 0 else below_channel
 
     def finish(self):
         """Metal 1 tracks, and metal 2 risers joining the tracks of one net."""
@@ -275,10 +360,17 @@ class Block:
         for (net, track_y), xs in self.tracks.items():
             by_net.setdefault(net, []).append((track_y, xs))
         spans = {net: (min(r[0] for r in rows), max(r[0] for r in rows)) for net, rows in by_net.items()}
+        if self.mirrored:
+            for first, second in self.pairs:
+                if first in spans and second in spans:
+                    joint = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+                    spans[first] = spans[second] = joint
         free = [s for s in SLOTS if EDGE < s < PITCH - EDGE
                 and all(abs(s - t) > 0.39 for t in GLOBAL_SLOTS.values())
                 and all(abs(s - t) > 0.39 for t in self.pinned.values())]
         central = [s for s in free if abs(s - PITCH / 2) < 1.0]
+        if self.mirrored:
+            central.sort(key=lambda s: abs(s - PITCH / 2))
         used = {}
 
         def open_slot(slot, net):
@@ -306,6 +398,17 @@ class Block:
                     take(slot, first)
                     take(mirror, second)
                     break
+        twin = {}
+        for net in self.twins:
+            if len(by_net.get(net, [])) < 2:
+                continue
+            for slot in sorted(free, key=lambda s: abs(s - PITCH / 2)):
+                mirror = round(PITCH - slot, 3)
+                if slot < PITCH / 2 and mirror in free and open_slot(slot, net) and open_slot(mirror, net):
+                    take(slot, net)
+                    used.setdefault(mirror, []).append(spans[net])
+                    twin[net] = mirror
+                    break
 
         # other nets stay between the bitlines where they can
         for net in sorted(by_net, key=self.order):
@@ -317,6 +420,34 @@ class Block:
                     break
             else:
                 raise RuntimeError(f"no riser slot for {net}")
+
+        # track ends, mirrored between the nets of a pair
+        ends = {}
+        for net, rows in by_net.items():
+            riser = self.pinned.get(net, GLOBAL_SLOTS.get(net, risers.get(net)))
+            for track_y, xs in rows:
+                span = xs + ([riser] if riser is not None else []) + ([twin[net]] if net in twin else [])
+                if net in self.ports and net not in GLOBAL_SLOTS:
+                    x1, x2 = 0, PITCH
+                else:
+                    x1, x2 = min(span) - 0.2, max(span) + 0.2
+                    if x2 - x1 < 0.6:
+                        x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+                ends[(net, track_y)] = (x1, x2)
+        if self.mirrored:
+            for first, second in self.pairs:
+                for (net, track_y), (x1, x2) in list(ends.items()):
+                    if net != first:
+                        continue
+                    channel = self.channel[(net, track_y)]
+                    match = [key for key in ends if key[0] == second and self.channel[key] == channel]
+                    if len(match) != 1:
+                        raise RuntimeError(f"{first} and {second} do not share channel {channel}")
+                    y2 = match[0][1]
+                    m1, m2 = ends[match[0]]
+                    x1, x2 = min(x1, PITCH - m2), max(x2, PITCH - m1)
+                    ends[(net, track_y)] = (x1, x2)
+                    ends[(second, y2)] = (PITCH - x2, PITCH - x1)
 
         for net in sorted(by_net, key=self.order):
             rows = sorted(by_net[net])
@@ -332,18 +463,15 @@ class Block:
                 canvas.box("met2", riser - 0.15, landing - 0.2, riser + 0.15, landing + 0.2)
                 canvas.square("via2", riser, landing, 0.2)
             elif net in risers:
-                canvas.box("met2", riser - 0.13, low - 0.16, riser + 0.13, high + 0.16)
+                for slot in [riser] + ([twin[net]] if net in twin else []):
+                    canvas.box("met2", slot - 0.13, low - 0.16, slot + 0.13, high + 0.16)
             for track_y, xs in rows:
-                span = xs + ([riser] if riser is not None else [])
-                if net in self.ports and net not in GLOBAL_SLOTS:
-                    x1, x2 = 0, PITCH
-                else:
-                    x1, x2 = min(span) - 0.2, max(span) + 0.2
-                    if x2 - x1 < 0.6:
-                        x1, x2 = (x1 + x2) / 2 - 0.3, (x1 + x2) / 2 + 0.3
+                x1, x2 = ends[(net, track_y)]
                 canvas.box("met1", x1, track_y - 0.13, x2, track_y + 0.13)
                 if riser is not None:
                     via1(canvas, riser, track_y)
+                if net in twin:
+                    via1(canvas, twin[net], track_y)
             if net in self.ports and net not in GLOBAL_SLOTS:
                 canvas.label("met1_label", net, 0.2, rows[0][0])
         return self.y
@@ -486,19 +614,36 @@ def write_driver(canvas, y):
 def sense_amp(canvas, y):
     block = Block(canvas, y, {"sae", "q", "bl", "blb", "vdd", "vss"},
                   pairs=[("set_drain", "reset_drain"), ("set_b", "reset_b"), ("hold", "hold_b"),
-                         ("hold_stack", "hold_b_stack")], centre=["tail"])
-    block.row("p", ["SP3", "SP4", "QP"], SENSE_AMP, gates_down=False)
-    block.row("p", ["RI1", "RI2", "SP1", "SP2"], SENSE_AMP, gates_down=False)
-    block.row("p", ["LP1", "LP2", "RO1", "RO2"], SENSE_AMP, gates_down=False)
-    block.row("n", ["SN1", "SN2", "SN3", "SN4"], SENSE_AMP, gates_down=True)
-    block.row("n", ["LN1", "TAIL", "QN", "LN2"], SENSE_AMP, gates_down=True, with_tap=False, flipped={"LN2"})
+                         ("hold_stack", "hold_b_stack")], centre=["tail"], mirrored=True, twins=["sae"])
+
+    # substrate tap under the latch rows, which have no room for one of their own
+    vss_x = GLOBAL_SLOTS["vss"]
+    canvas.box("tap", EDGE, y + 0.15, PITCH - EDGE, y + 0.56)
+    canvas.box("psdm", EDGE - 0.13, y + 0.02, PITCH - EDGE + 0.13, y + 0.69)
+    for x in [vss_x] + [round(PITCH / 2 + 0.8 * k, 3) for k in range(-3, 4)]:
+        canvas.square("licon", x, y + 0.355, CONTACT)
+    canvas.box("li1", vss_x - 0.085, y + 0.19, PITCH / 2 + 2.4 + 0.085, y + 0.52)
+    contact(canvas, vss_x, y + 0.355, ["mcon", "via"])
+    block.y = y + 0.9
+
+    # every row is its own mirror image about the centre line, the set side on the left
+    block.row("n", ["SN1", "SN2", "QN", "SN4", "SN3"], SENSE_AMP, gates_down=True, with_tap=False,
+              flipped={"SN4", "SN3", "QN"})
+    block.row("p", ["SP1", "SP2", "QP", "SP4", "SP3"], SENSE_AMP, gates_down=False, with_tap=False,
+              flipped={"SP2", "SP3"})
+    block.row("p", ["LP1", "RO1", "RO2", "LP2"], SENSE_AMP, gates_down=False, with_tap="both",
+              flipped={"RO1", "LP2"})
+    block.row("p", ["RI1", "RI2"], SENSE_AMP, gates_down=False, with_tap="both", flipped={"RI1"})
+    # the tail device is drawn as two fingers, so its drain sits on the centre line
+    split_tail = dict(SENSE_AMP, TAIL=SENSE_AMP["TAIL"][:6] + (2,))
+    block.row("n", ["LN1", "TAIL", "LN2"], split_tail, gates_down=False, with_tap="both")
 
     # input pair as a 2x2 cross next to the bitlines, a dummy at each end of both rows
     # (the vss track shields the bitline tracks from the channel below; they take turns next to it)
-    block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True, flipped={"IN2A"},
-              gate_order=["vss", "bl", "blb"])
-    block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True, flipped={"IN1B"},
-              gate_order=["vss", "blb", "bl"])
+    block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
+              flipped={"IN1A"}, gate_order=["vss", "bl", "blb"])
+    block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
+              flipped={"IN1B"}, gate_order=["vss", "blb", "bl"])
     return block.finish()
 
 
