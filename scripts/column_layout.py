@@ -216,7 +216,7 @@ class Block:
         self.pinned = pinned or {}
         self.pairs = pairs
         self.centre = centre
-        self.twins = twins  # nets with a riser on each side, at mirrored slots
+        self.twins = twins  # nets with a riser on each side, at the outermost mirrored slots
         self.mirrored = mirrored  # pairs get mirror-image tracks and risers of equal length
         self.tracks = {}  # (net, track y) -> strap x positions
         self.channel = {}  # (net, track y) -> channel number
@@ -402,7 +402,7 @@ class Block:
         for net in self.twins:
             if len(by_net.get(net, [])) < 2:
                 continue
-            for slot in sorted(free, key=lambda s: abs(s - PITCH / 2)):
+            for slot in sorted(free, key=lambda s: -abs(s - PITCH / 2)):
                 mirror = round(PITCH - slot, 3)
                 if slot < PITCH / 2 and mirror in free and open_slot(slot, net) and open_slot(mirror, net):
                     take(slot, net)
@@ -641,7 +641,7 @@ def sense_amp(canvas, y):
     # input pair as a 2x2 cross next to the bitlines, a dummy at each end of both rows
     # (the vss track shields the bitline tracks from the channel below; they take turns next to it)
     block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
-              flipped={"IN1A"}, gate_order=["vss", "bl", "blb"])
+              flipped={"IN2A"}, gate_order=["vss", "bl", "blb"])
     block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
               flipped={"IN1B"}, gate_order=["vss", "blb", "bl"])
     return block.finish()
