@@ -377,6 +377,13 @@ class Block:
             low, high = spans[net]
             return all(high + 0.6 < a or low - 0.6 > b for a, b in used.get(slot, []))
 
+        def clear(slot, net):
+            """Away from the centre nets, which swing hard at the start of a decision."""
+            low, high = spans[net]
+            return not self.mirrored or all(
+                abs(slot - risers[c]) > 0.5 or high + 0.6 < spans[c][0] or low - 0.6 > spans[c][1]
+                for c in self.centre if c in risers)
+
         def take(slot, net):
             used.setdefault(slot, []).append(spans[net])
             risers[net] = slot
@@ -394,7 +401,8 @@ class Block:
                 continue
             for slot in sorted(free, key=lambda s: abs(s - PITCH / 2)):
                 mirror = round(PITCH - slot, 3)
-                if slot < PITCH / 2 and mirror in free and open_slot(slot, first) and open_slot(mirror, second):
+                if (slot < PITCH / 2 and mirror in free and open_slot(slot, first) and open_slot(mirror, second)
+                        and clear(slot, first) and clear(mirror, second)):
                     take(slot, first)
                     take(mirror, second)
                     break
