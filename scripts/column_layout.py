@@ -378,11 +378,11 @@ class Block:
             return all(high + 0.6 < a or low - 0.6 > b for a, b in used.get(slot, []))
 
         def clear(slot, net):
-            """Away from the centre nets, which swing hard at the start of a decision."""
+            """Away from the centre nets, which swing hard at the start of a decision, and from other pairs."""
             low, high = spans[net]
             return not self.mirrored or all(
                 abs(slot - risers[c]) > 0.5 or high + 0.6 < spans[c][0] or low - 0.6 > spans[c][1]
-                for c in self.centre if c in risers)
+                for c in list(self.centre) + list(self.partner) if c in risers)
 
         def take(slot, net):
             used.setdefault(slot, []).append(spans[net])
