@@ -44,8 +44,8 @@ XSA vdd rbl vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.5
 XSB vdd rbl vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sense input half, tail off
 XSAB vdd rblb vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sense input half, tail off
 XSBB vdd rblb vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sense input half, tail off
-Crbl rbl vss 17.8f $ bitline wiring, as extracted from the drawn column
-Crblb rblb vss 16.8f $ bitline wiring, as extracted from the drawn column
+Crbl rbl vss 17.9f $ bitline wiring, as extracted from the drawn column
+Crblb rblb vss 17.1f $ bitline wiring, as extracted from the drawn column
 
 * TRIP AND KILL
 * kill stays high until the precharge restores the replica bitline, well after WLEN has deselected
