@@ -203,3 +203,23 @@ in every device row that uses it. With those loads the ``sequencer`` bench at ss
 
 Fix: none yet. A larger driver costs supply current, which is over its limit, so the wiring is
 to be shortened first (one track a control across the column).
+
+Systematic offset from the drawn sense amplifier
+------------------------------------------------
+
+With the first drawn column the ``offset`` bench gave -11.3 mV at tt with no mismatch (+0.55 mV
+on the schematic), and 40 samples gave sigma 10.1 mV about a mean of -9.5 mV. The extracted
+netlist showed the latch halves unequal: 12.4 against 11.3 fF of wiring on set_drain and
+reset_drain, and 9.6 against 11.7 fF on set_b and reset_b. A test on a copy of the extracted
+netlist showed how little it takes: 0.16 fF more between set_b and SAE moved the offset by
+7.8 mV. The same wiring, two to three times the devices' own capacitance, doubled the decision
+time (0.63 ns against 0.29 ns).
+
+Fix: the sense amplifier is drawn as mirror-image halves, each pair of nets on a shared track or
+on tracks that swap sides from channel to channel, the two SAE risers at the outermost mirrored
+slots, the rails outside the channels, and the tail device as two fingers so that its drain sits
+on the centre line. The pairs now agree within 0.01 fF (set_drain and reset_drain 6.3 fF,
+set_b and reset_b 7.7 fF). The nominal offset is -1.0 mV at tt and at ss_cold, the decision
+takes 0.52 ns at tt, and 40 samples give sigma 6.1 mV about a mean of -1.7 mV, all extracted.
+The hold and hold_b pair still differs by 0.39 fF, because hold_b also drives the output stage,
+and BL and BLB differ by 0.8 fF in the bitcells, worth about 3 mV of offset.
