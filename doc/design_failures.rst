@@ -63,7 +63,7 @@ the plan's 2.8 pJ and 0.7 pJ. Two items that the plan assumed do not hold at tt:
 - Each sense amplifier takes about 150 fJ a read, most of it the channel charge of the input quad
   whose area the 12 mV offset limit sets, against 25 fJ in the budget.
 
-Three attempts were run, each with the ``current`` bench at tt:
+Four attempts were run, each with the ``current`` bench at tt:
 
 1. Line drivers sized for the real loads and no DL buffers: 0.320 mA to 0.3036 mA. Kept.
 2. Input halves of the sense amplifier cut from 2.5/0.3 to 2.0/0.3, and clkinv_4 on WE and
@@ -74,9 +74,17 @@ Three attempts were run, each with the ``current`` bench at tt:
 3. The read wordline closed as SAE rises rather than one cell later: 0.307 mA. The bitline still
    discharged fully, so the change was reverted.
 
-The row stays on the pending list with its figure. The next step is a read wordline timed by a
-replica bitline, which limits the read swing at every corner, and a sense amplifier whose input
-drains are not reset to VDD on every read.
+4. The read wordline ended by a replica-bitline timer at the row driver (see Swing-limited read
+   saves little current). On the schematic with the old wire estimates the bench gave
+   0.3128 mA. With bit 15 extracted and bits 0 to 14 carrying the extracted wiring, the same
+   bench gives 0.382 mA (sequencer 0.111, decoder with the read timer 0.060, columns
+   0.212 mA), against 0.376 mA for the first cut's read timing with the same wiring. The
+   drawn wiring added about 70 uA, mostly on WE, BOOST, SAE and the data lines, and the timer
+   costs about as much as the shorter read saves.
+
+The row stays on the pending list with its figure. The next steps are one control track a
+column in the layout, and a sense amplifier whose kickback does not pull both floating bitlines
+down after the decision.
 
 SAE edge slower than planned at ss_cold
 ---------------------------------------
