@@ -18,40 +18,41 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   end
 end
 
-* Bit 15 is the drawn column, whose flat names are mapped only from literal probes.
-save v(xmem.xcol15.xcore.xcell0.q)
-save v(xmem.xcol15.xcore.xcell1.q)
-save v(xmem.xcol15.xcore.xcell2.q)
-save v(xmem.xcol15.xcore.xcell3.q)
-save v(xmem.xcol15.xcore.xcell4.q)
-save v(xmem.xcol15.xcore.xcell5.q)
-save v(xmem.xcol15.xcore.xcell6.q)
-save v(xmem.xcol15.xcore.xcell7.q)
-save v(xmem.xcol15.xcore.xcell8.q)
-save v(xmem.xcol15.xcore.xcell9.q)
-save v(xmem.xcol15.xcore.xcell10.q)
-save v(xmem.xcol15.xcore.xcell11.q)
-save v(xmem.xcol15.xcore.xcell12.q)
-save v(xmem.xcol15.xcore.xcell13.q)
-save v(xmem.xcol15.xcore.xcell14.q)
-save v(xmem.xcol15.xcore.xcell15.q)
+* Bit 15 is the drawn column, simulated as its flat extracted netlist. Its cells' nodes are probed by
+* their extracted names, because the probe names of a column inside the macro are not mapped.
+save v(xmem.xcol15.xcore_xcell0_q)
+save v(xmem.xcol15.xcore_xcell1_q)
+save v(xmem.xcol15.xcore_xcell2_q)
+save v(xmem.xcol15.xcore_xcell3_q)
+save v(xmem.xcol15.xcore_xcell4_q)
+save v(xmem.xcol15.xcore_xcell5_q)
+save v(xmem.xcol15.xcore_xcell6_q)
+save v(xmem.xcol15.xcore_xcell7_q)
+save v(xmem.xcol15.xcore_xcell8_q)
+save v(xmem.xcol15.xcore_xcell9_q)
+save v(xmem.xcol15.xcore_xcell10_q)
+save v(xmem.xcol15.xcore_xcell11_q)
+save v(xmem.xcol15.xcore_xcell12_q)
+save v(xmem.xcol15.xcore_xcell13_q)
+save v(xmem.xcol15.xcore_xcell14_q)
+save v(xmem.xcol15.xcore_xcell15_q)
 run
-let cell15_0 = v(xmem.xcol15.xcore.xcell0.q)
-let cell15_1 = v(xmem.xcol15.xcore.xcell1.q)
-let cell15_2 = v(xmem.xcol15.xcore.xcell2.q)
-let cell15_3 = v(xmem.xcol15.xcore.xcell3.q)
-let cell15_4 = v(xmem.xcol15.xcore.xcell4.q)
-let cell15_5 = v(xmem.xcol15.xcore.xcell5.q)
-let cell15_6 = v(xmem.xcol15.xcore.xcell6.q)
-let cell15_7 = v(xmem.xcol15.xcore.xcell7.q)
-let cell15_8 = v(xmem.xcol15.xcore.xcell8.q)
-let cell15_9 = v(xmem.xcol15.xcore.xcell9.q)
-let cell15_10 = v(xmem.xcol15.xcore.xcell10.q)
-let cell15_11 = v(xmem.xcol15.xcore.xcell11.q)
-let cell15_12 = v(xmem.xcol15.xcore.xcell12.q)
-let cell15_13 = v(xmem.xcol15.xcore.xcell13.q)
-let cell15_14 = v(xmem.xcol15.xcore.xcell14.q)
-let cell15_15 = v(xmem.xcol15.xcore.xcell15.q)
+let cell15_0 = v(xmem.xcol15.xcore_xcell0_q)
+let cell15_1 = v(xmem.xcol15.xcore_xcell1_q)
+let cell15_2 = v(xmem.xcol15.xcore_xcell2_q)
+let cell15_3 = v(xmem.xcol15.xcore_xcell3_q)
+let cell15_4 = v(xmem.xcol15.xcore_xcell4_q)
+let cell15_5 = v(xmem.xcol15.xcore_xcell5_q)
+let cell15_6 = v(xmem.xcol15.xcore_xcell6_q)
+let cell15_7 = v(xmem.xcol15.xcore_xcell7_q)
+let cell15_8 = v(xmem.xcol15.xcore_xcell8_q)
+let cell15_9 = v(xmem.xcol15.xcore_xcell9_q)
+let cell15_10 = v(xmem.xcol15.xcore_xcell10_q)
+let cell15_11 = v(xmem.xcol15.xcore_xcell11_q)
+let cell15_12 = v(xmem.xcol15.xcore_xcell12_q)
+let cell15_13 = v(xmem.xcol15.xcore_xcell13_q)
+let cell15_14 = v(xmem.xcol15.xcore_xcell14_q)
+let cell15_15 = v(xmem.xcol15.xcore_xcell15_q)
 
 * READ DATA
 * Read access n of pass p is access 32p + 16 + n; Q is sampled late in that period.

@@ -9,6 +9,8 @@ finassist weak read: bit 15 of row 0 read with the pass gate and pull-down that 
 * at equal current density: 58.4 mV for 0.42/0.15 and 23.8 mV for 0.84/0.15.
 .csparam pg_shift={3.5 * 58.4m} pd_shift={3.5 * 23.8m}
 
+* The shifts are altered on the schematic column's device names, so this deck runs with --schematic.
+
 .tran 20p {stop_time} 0 50p
 
 .control
