@@ -5,7 +5,9 @@ finassist array: checkerboard and inverse written to every row and read back, 50
 .include macro_harness.sp
 .csparam period=20e-9 first=10e-9 vhalf={vdd/2}
 
-.tran 20p {stop_time} 0 100p
+* A 1 ns maximum step gave the same counts and a read split within 3 mV of a 100 ps step at
+* ss_cold 1.4 V, in 18 minutes against 21.
+.tran 20p {stop_time} 0 1n
 
 .control
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
