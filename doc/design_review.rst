@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 specification and the plan. Each finding below was checked against the kit's files, and the
 plan was changed without easing any limit. A second reading of the plan added cases 11 to 14.
 The status column names the run that covers a finding, or says that the run is still to come.
-Every run named here is a schematic run (no layout exists yet) with the sequencer as kit cells.
+Every run named here has the sequencer as kit cells. Runs made before the column was drawn are
+schematic, and the later ones simulate bit 15 extracted, as each status says.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,7 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
      - CLK is the access clock, short intervals come from kit delay cells, D is registered
        through a clock gate on writes only, and the read wordline closes one delay cell after
        SAE.
-     - ``current`` bench at tt with one supply source per block. Run: 0.3036 mA against 0.3 mA (sequencer 0.099, decoder 0.021, columns 0.184), not met and pending. The causes (full read swing at tt, sense amplifier energy) are in the design failure notes.
+     - ``current`` bench at tt with one supply source per block. Run: 0.382 mA against 0.3 mA with bit 15 extracted (sequencer 0.111, decoder and read timer 0.060, columns 0.212), not met and pending (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
    * - 2
      - Posedge-to-negedge transfers and weak output drive of the sequencer overlap PRE_B and
        WE at ss_cold.
@@ -37,7 +38,7 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
        corners.
      - Blocks boost_window
      - The kick ratio is set MIM against MIM (Cb against Cg on NBL), ratio near 0.17.
-     - ``boost`` bench at every corner at 1.4 and 1.95 V. Run, met: -0.166 V (fs_cold, 1.4 V) to -0.267 V (sf_hot, 1.95 V). The shallow end is 16 mV inside the window on the schematic, short of the 25 mV that the plan asks of the drawn column.
+     - ``boost`` bench at every corner at 1.4 and 1.95 V. Run, met with bit 15 extracted and Cg re-centred: -0.199 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V), 49 and 54 mV inside the window.
    * - 4
      - Skew corners reversed, so neither the hardest write nor the weakest hold was run.
      - Degrades margin
@@ -67,14 +68,15 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
      - The offset budget left out the latch devices.
      - Risks sense_offset
      - The budget covers the input pair, latch and reset devices, with 9.5 mV as the aim.
-     - ``offset`` at 40 samples at tt: sigma 9.35 mV, mean -0.61 mV. ``offset_latch`` (input
-       pair mismatch removed) at 40 samples: sigma 6.40 mV. Run, met.
+     - ``offset`` at 40 samples at tt. Run, met: on the schematic sense amplifier alone, sigma
+       9.35 mV about -0.61 mV (``offset_latch``, input pair mismatch removed: 6.40 mV); on the
+       extracted column, sigma 6.1 mV about -1.7 mV.
    * - 9
      - The access bench could read a metastable latch, and the drawn column was the fastest.
      - Minor
      - A word and its inverse are written to rows 0 and 15 and both are read, so every Q
        toggles. Bit 15 is the drawn column.
-     - ``access`` bench at ss_cold, -40 and 85 C, printing each bit's time. Run, met: 1.18 ns at -40 C and 1.13 ns at 85 C, every bit within 3 ps of the others.
+     - ``access`` bench at ss_cold, -40 and 85 C, printing each bit's time. Run, met: 1.96 ns at -40 C and 1.66 ns at 85 C with bit 15 extracted, the slowest bit (1.18 and 1.13 ns on the schematic).
    * - 10
      - A floating high bitline is read down by a slow cell before the kick.
      - Blocks write_ber
@@ -110,6 +112,78 @@ Every run named here is a schematic run (no layout exists yet) with the sequence
        the window's centre (-0.275 V).
      - benches/boost_worst.py, with tests of unequal values in both orders and of a missing
        or garbled input. Run in every ``boost`` run.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as schematic transistors and the sequencer as kit cells, was
+reviewed by reading its netlists, decks and sign-off report and by transistor runs of the macro
+that saved the waveforms of bit 15. Cases 15 to 21 come from that review, and case 22, on the
+error model, waits for the model. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 15
+     - The read is timed five to ten times slower than the cell, so every read swings a
+       bitline fully (split at SAE 1.69 V at tt, 0.95 V at ss_cold 1.4 V).
+     - Blocks supply_current
+     - SAE is timed by a replica bitline that twelve replica cells discharge, on a replica row
+       that is half of a real row, and the same signal (KILL) pulls the addressed row's NOR
+       output low, so the read wordline ends at the row driver.
+     - ``array`` bench prints the split at each SAE rise (project rows read_split and
+       read_split_1v95), ``decoder`` bench the kill to wordline-off delay. Run: the wordline is
+       open 0.23 ns at tt and 0.54 ns at ss_cold, but the split at SAE is still about 0.75 V at
+       ss_cold 1.4 V, and supply_current is not met (design failure notes).
+   * - 16
+     - Re-centring the kick by a larger Cb would cost 9 to 14 uA of write current.
+     - Risks supply_current
+     - The ratio was raised by reducing Cg (60 fF to 15 fF), and Cb stays at 19 fF.
+     - ``boost`` bench at every corner and both supplies, bit 15 extracted. Run: supply_current 0.382 mA, not met.
+   * - 17
+     - The kick held only 16 mV at its shallow end on the schematic, and extraction adds
+       capacitance to the bitline and NBL.
+     - Risks boost_window
+     - Cg was sized on the extracted column for equal margins at both ends.
+     - ``boost`` bench, bit 15 extracted. Run, met: -0.199 V at ss_cold 1.4 V and -0.346 V
+       at ff_hot 1.95 V, 49 and 54 mV inside the window.
+   * - 18
+     - The offset bench fed the sense amplifier through 10 kOhm, which hid part of the kickback
+       and any difference between BL and BLB.
+     - Risks sense_offset
+     - The offset is measured on the column itself, with every cell written first, the split set
+       through transmission gates of kit devices that open 0.5 ns before SAE, and the bitlines
+       floating through the decision.
+     - ``offset`` bench on the extracted column at tt, 40 samples. Run, met: sigma 6.1 mV about a
+       mean of -1.7 mV, after the sense amplifier was redrawn in mirror-image halves (first
+       drawing: sigma 10.1 mV about -9.5 mV).
+   * - 19
+     - CI over its budget: eight array runs on six slots, and disturb at 9 minutes.
+     - Degrades margin
+     - Boost and disturb run on one column with the real periphery and the other fifteen
+       columns' gate and wire loads. The read split is measured inside the array bench.
+     - Run: boost 45 s and disturb 3 min, each 1.0 GB, against 1.8 and 9 min and 2.8 GB on the
+       whole macro. Timed CI run in the run time notes.
+   * - 20
+     - Stimulus edges lost after 1 us: PWL times written with four significant digits.
+     - Minor
+     - Times are written at 1 ps resolution.
+     - tests/test_make_stimulus.py checks that every generated source is strictly increasing,
+       that late edges keep their width and that a garbled time fails. Run in every CI run.
+   * - 21
+     - The decoder, sequencer and restore benches ran outside sign-off, so their checks were made
+       at two corners once.
+     - Degrades margin
+     - Each becomes a project row at every corner.
+     - Project rows precharge_restore, sequencer_order, sequencer_pulses,
+       sequencer_glitches, sequencer_data, decoder_rows and decoder_pulses. Run, met at every
+       corner, and at the crossings in doc/crossings.rst.
 
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up
 row applies.

@@ -9,27 +9,41 @@ MIM against MIM so that it holds between -0.15 and -0.40 V over the capacitor co
 ```
  CLK RST_N CEN WEN ASSIST A[3:0] D[15:0]
    |
- +---------------------------+   PRE_B WE BOOST SAE DL[15:0]
- | sequencer (SystemVerilog, |-----------------------------------+
- | sky130_fd_sc_hd cells)    |                                   |
- +---------------------------+                                   |
-   | WLEN AL[3:0]                                                |
- +-------------+  WL[15:0]  +-------------+-----+-------------+-------------+
- | row_decoder |----------->| column 0    | ... | column 14   | column 15   |
- | NAND-NOR,   |            | 16 bitcells |     |             | (to be      |
- | WL drivers  |            | precharge   |     |             |  drawn)     |
- +-------------+            | write_driver|     |             |             |
-                            |  + 2 MIMs   |     |             |             |
-                            | sense_amp   |     |             |             |
-                            +-------------+-----+-------------+-------------+
-                                  Q[0]              Q[14]         Q[15]
+ +---------------------------+   PRE_B WE BOOST DL[15:0]
+ | sequencer (SystemVerilog, |---------------------------------------+
+ | sky130_fd_sc_hd cells)    |                                       |
+ +---------------------------+                                       |
+   | WLEN AL[3:0]   | RDEN                                           |
+ +-------------+  +------------+  SAE                                |
+ | row_decoder |  | read_timer |---------------------+               |
+ | NAND-NOR,   |<-| replica    |  KILL               |               |
+ | WL drivers, |  | bitline    |                     |               |
+ | replica row |->|            |                     |               |
+ +-------------+  +------------+                     |               |
+   | WL[15:0]                                        |               |
+ +-------------+-----+-------------+-------------------+
+ | column 0    | ... | column 14   | column 15 (drawn) |
+ | schematic   |     | schematic   | 16 bitcells       |
+ |             |     |             | precharge         |
+ |             |     |             | write_driver+MIMs |
+ |             |     |             | sense_amp         |
+ +-------------+-----+-------------+-------------------+
+       Q[0]              Q[14]          Q[15]
 ```
 
 A word is one row and a bit is one column, so every column is written on every write. One access
 takes one CLK period. The sequencer registers the address, mode and data at the rising edge, opens
-the wordline one delay cell later, kicks the bitline two cells after that on an assisted write, and
-fires the sense amplifiers one cell after the wordline on a read. The precharge returns in the low
-half of the clock.
+the wordline one delay cell later, and kicks the bitline two cells after that on an assisted write.
+On a read, the replica row opens with the addressed row, and twelve replica cells discharge a
+replica bitline; when it trips, the read timer raises SAE and pulls the addressed row's NOR output
+low, so the read wordline closes at the row driver itself. The precharge returns in the low half of
+the clock.
+
+Bit 15, farthest from the decoder and the sequencer, is drawn (scripts/column_layout.py) and every
+macro bench simulates it as Magic's extracted netlist. Bits 0 to 14 are the same devices as a
+schematic, with the wiring that the extraction of the drawn column gives.
+
+![The drawn column, cut into four strips from the bottom (left) to the top (right)](doc/column_layout.png)
 
 ## Blocks
 
@@ -37,48 +51,71 @@ half of the clock.
 |---|---|---|
 | bitcell | cells/bitcell.sp | 6T, pull-down 0.84/0.15, pass gate and pull-up 0.42/0.15 |
 | precharge | cells/precharge.sp | two precharge PMOS and an equaliser |
-| write_driver | cells/write_driver.sp | pull-downs to NBL, PMOS holds on the high bitline, clamp, kick inverter, Cb 19 fF and Cg 60 fF |
+| write_driver | cells/write_driver.sp | pull-downs to NBL, PMOS holds on the high bitline, clamp, kick inverter, Cb 19 fF and Cg 15 fF |
 | sense_amp | cells/sense_amp.sp | StrongARM latch with a common-centroid input quad, SR latch holding Q |
-| row_decoder | cells/row_decoder.sp | two 2-to-4 NAND predecoders, NOR per row gated by WLEN, wordline drivers |
-| column | cells/column.sp | sixteen bitcells with their periphery (column_core) and wire loads |
+| row_decoder | cells/row_decoder.sp | two 2-to-4 NAND predecoders, NOR per row gated by WLEN with a kill NMOS, wordline drivers, half-size replica row |
+| read_timer | cells/read_timer.sp | replica bitline with sixteen replica cells (twelve on the replica wordline), trip inverter driving KILL, SAE gated by RDEN |
+| column | cells/column.sp | sixteen bitcells with their periphery (column_core), drawn |
 | sequencer | rtl/sequencer.sv | clock gates, three kit delay cells and one gate per control |
-| macro | cells/sram16x16.sp | bits 0 to 14 as column_load, bit 15 as column |
+| macro | cells/sram16x16.sp, cells/periphery.sp | sequencer, decoder and read timer; bits 0 to 14 as column_load, bit 15 as column |
+
+The layout is 7.2 um wide (the pitch is set by a row of write-driver devices) and 967 um2 in
+area. It passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS matches
+its schematic (signoff/column.toml).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with the sequencer synthesised to
-kit cells and simulated as transistors. Each was made by `signoff run` in `make test` from a fresh
-clone (the bench and corners are named in the last column). The full corner table of a sign-off
-run is written to build/signoff/finassist/spec/table.md.
+Every figure below was made by `signoff sim` on this commit, with the sequencer synthesised to kit
+cells and simulated as transistors, bit 15 extracted and bits 0 to 14 schematic, unless the row
+says otherwise. `make test` repeats all of them in `signoff run`, whose full corner table is
+written to build/signoff/finassist/spec/table.md.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| typical_patterns | 0 bit errors | 0 | array, tt 1.8 V |
-| patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V |
-| read_access | at most 4.0 ns | 1.18 ns (-40 C), 1.13 ns (85 C) | access, ss_cold at -40 and 85 C |
-| boost_window | -0.40 to -0.15 V | -0.166 V (fs_cold, 1.4 V) to -0.267 V (sf_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V |
-| disturb_free | 0 flips | 0, lowest high node 1.950 V | disturb, ff_hot and sf_hot |
-| sense_offset | sigma at most 12 mV | 9.35 mV (mean -0.61 mV) | offset, tt, 40 mismatch samples |
-| supply_current | at most 0.3 mA | 0.304 mA, not met (sequencer 0.099, decoder 0.021, columns 0.184) | current, tt, 100 MHz |
-| wordline_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
-| patterns_1v95 (project row) | 0 bit errors | 0 | array, ff_hot and sf_hot at 1.95 V |
+| typical_patterns | 0 bit errors | RESULT_TYP | array, tt 1.8 V |
+| patterns_1v4 | 0 bit errors | RESULT_1V4 | array, every corner at 1.4 V |
+| read_access | at most 4.0 ns | 1.96 ns (-40 C), 1.66 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C |
+| boost_window | -0.40 to -0.15 V | -0.199 V (ss_cold, 1.4 V) to -0.346 V (ff_hot and sf_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
+| disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb (one column), ff_hot and sf_hot |
+| sense_offset | sigma at most 12 mV | 6.1 mV (mean -1.7 mV) | offset, on the column, tt, 40 mismatch samples |
+| supply_current | at most 0.3 mA | 0.382 mA, not met (sequencer 0.111, decoder and read timer 0.060, columns 0.212) | current, tt, 100 MHz |
+| column_boost_window (column alone) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
+| read_split (project row) | at least 150 mV | RESULT_SPLIT | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
+| wordline_pulses (project row) | 0 extra pulses | RESULT_PULSES | array, every corner at 1.4 V |
+| patterns_1v95 (project row) | 0 bit errors | RESULT_1V95 | array, ff_hot and sf_hot at 1.95 V |
+| precharge_restore (project row) | at most 3.5 ns | 0.80 to 2.74 ns (ss_cold), schematic | restore, every corner |
+| sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
+| decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
 | write_ber, mpfp_agreement, mc_is_agreement | | not built | the error model is still to come |
 
-Rows that are not met, and parts that are not built, are listed in signoff/pending.
+Rows that are not met, and parts that are not built, are listed in signoff/pending. The supply
+current misses its limit after four recorded attempts (doc/design_failures.rst, Supply current
+over its limit).
+
+Outside sign-off:
+
+- A cell whose pass gate and pull-down on the discharging side were both shifted to 3.5 sigma of
+  low read current (threshold sigma 58.4 mV and 23.8 mV, measured from the kit's mismatch at tt)
+  read correctly with a split at SAE of 481 mV at ss_cold and 342 mV at fs_cold, both at 1.4 V
+  (weak_read, schematic column, run before the column was drawn).
+- The block benches at the crossings of the supply and temperature ranges are in doc/crossings.rst.
 
 ## Tools and commands
 
 The project needs the machine's `signoff` command, ngspice, Yosys (with read_slang), Icarus
-Verilog, Python 3 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the
-project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with numpy and
+pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
 
 | Command | What it does |
 |---|---|
-| `make typ` | synthesises the sequencer, then writes and reads both patterns on the transistor macro at typical and prints the bit errors |
+| `make typ` | synthesises the sequencer, draws the column, then writes and reads both patterns on the transistor macro at typical and prints the bit errors |
 | `make test` | the test command: the Python tests, `signoff run -j 6` on each configuration in signoff/, and the pending list |
+| `make layout` | draws the column into build/layout/column.gds |
 | `make tables` | gm/ID and delay tables of the five corners in tables/ |
 | `make sequencer` | the sequencer netlist in build/sequencer/ |
+| `make crossings` | the block benches at the crossing corners of sweeps/crossings.toml, outside sign-off |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
