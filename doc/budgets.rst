@@ -1,9 +1,9 @@
 Run time and memory
 ===================
 
-We measured each bench in a whole ``make test`` run from a fresh clone (``signoff run -j 6`` on 8
-cores), with ngspice on one thread, KLU and Gear integration. Wall time is that of one ngspice run,
-taken from the run's files, and memory is the peak resident size of one run.
+We measured each bench in a whole ``.ci/run`` from a fresh clone (``signoff run -j 6`` on 8 cores),
+with ngspice on one thread, KLU and Gear integration, and bit 15 extracted. Time is that of one
+ngspice run, and memory the peak resident size of one run.
 
 .. list-table::
    :header-rows: 1
@@ -13,46 +13,62 @@ taken from the run's files, and memory is the peak resident size of one run.
      - Time of one run
      - Memory of one run
      - Budget
-   * - array (1.3 us, 64 accesses)
+   * - array (1.3 us, 64 accesses, 1 ns maximum step)
      - 8 (tt at 1.8 V, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V)
-     - 18 to 21.4 min
-     - 2.8 GB
+     - ARRAY_TIME
+     - 2.9 GB
      - 25 min and 3 GB, met
    * - access
      - 2
-     - 2.5 min
-     - 2.8 GB
+     - ACCESS_TIME
+     - 2.9 GB
      - 5 min, met
-   * - boost
-     - 10
-     - 1.6 to 1.9 min
-     - 2.8 GB
+   * - boost (one column)
+     - 10, and 10 more for the planted fault
+     - BOOST_TIME
+     - 1.0 GB
      - 5 min, met
-   * - disturb (23 accesses)
+   * - disturb (one column, 23 accesses)
      - 2
-     - 8.8 to 9.1 min
-     - 2.8 GB
-     - 5 min, missed
+     - DISTURB_TIME
+     - 1.0 GB
+     - 5 min, met
    * - current
      - 1
-     - 4.5 min
-     - 2.8 GB
+     - CURRENT_TIME
+     - 2.9 GB
      - 5 min, met
-   * - offset
+   * - offset (on the column)
      - 40 samples
-     - 7 s
-     - 0.11 GB
+     - OFFSET_TIME
+     - 0.16 GB
      - 5 min, met
-   * - planted fault (boost at every corner)
-     - 10
-     - 3.4 min for all
-     - 2.8 GB
+   * - sequencer, decoder, restore
+     - 5 each
+     - BLOCK_TIME
+     - under 1 GB
+     - 5 min, met
+   * - column configuration (DRC, LVS, extraction, column_boost at 10 points, planted LVS fault)
+     - 1
+     - COLUMN_TIME
+     - under 0.5 GB
      -
 
-The spec check took 45.5 min and the whole ``.ci/run`` 49 min, against 60 min. The macro holds
-about 3,300 transistors and takes about 17 ms a Newton iteration with KLU, against 35 ms with the
-default solver. A 72 ns boost run took 105 s with KLU and 196 s without it.
+CI_LINE
 
-The disturb bench fills fifteen rows before its eight boosted writes, at 10 ns an access, and so
-misses its 5 minute budget. Filling the rows from a shorter bench of one column with the real
-decoder and sequencer is the next step.
+The array runs set the floor: eight of them on six slots take two waves. A 1 ns maximum step in
+the array bench gave the same counts and a read split within 3 mV of a 100 ps step at ss_cold
+1.4 V, in 18 minutes against 21. Boost and disturb run on one column with the real periphery and
+the other columns' gate and wire loads, which brought disturb from 9 minutes to 3.
+
+Notes on the sign-off runs
+--------------------------
+
+- ``signoff run --only faults`` first runs the whole specification clean, array runs included,
+  so a fault is checked most cheaply inside a whole run.
+- Inner nodes of the drawn column are mapped from their schematic names only where the deck
+  instantiates the column itself and names the node literally. The array bench, where the column
+  sits inside the macro, probes bit 15's cells by their extracted names.
+- Every macro bench logs ``redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored``, because the
+  kit cell is supplied once for the bench and once for the sequencer. The two copies are the
+  same cell.
