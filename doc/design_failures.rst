@@ -105,8 +105,9 @@ decoder puts about 10 fF on each wordline, and each column adds 0.6 fF for its o
 the schematic carries about 20 fF of wire where about 10 fF is expected. The error makes the
 wordline edges slower than they will be, which is the safe side for every row run so far.
 
-Fix: to come with the drawn column, when its extracted segment replaces the column's estimate and
-the decoder keeps only the wire between it and bit 0.
+Fix: the decoder keeps only the wire from each row driver to bit 0 (1 fF), and each column
+carries its own segment, extracted in bit 15 (1.8 fF) and copied into column_wires for bits 0
+to 14. The replica row carries half of the resulting wordline wire.
 
 Column drawn too tall
 ---------------------
