@@ -15,46 +15,48 @@ ngspice run, and memory the peak resident size of one run.
      - Budget
    * - array (1.3 us, 64 accesses, 1 ns maximum step)
      - 8 (tt at 1.8 V, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V)
-     - ARRAY_TIME
+     - 15.0 to 21.2 min
      - 2.9 GB
      - 25 min and 3 GB, met
    * - access
      - 2
-     - ACCESS_TIME
+     - 2.6 min
      - 2.9 GB
      - 5 min, met
    * - boost (one column)
      - 10, and 10 more for the planted fault
-     - BOOST_TIME
+     - 0.6 to 0.7 min
      - 1.0 GB
      - 5 min, met
    * - disturb (one column, 23 accesses)
      - 2
-     - DISTURB_TIME
+     - 3.3 min
      - 1.0 GB
      - 5 min, met
    * - current
      - 1
-     - CURRENT_TIME
+     - 4.4 min
      - 2.9 GB
      - 5 min, met
    * - offset (on the column)
      - 40 samples
-     - OFFSET_TIME
+     - 0.5 to 0.6 min a sample
      - 0.16 GB
      - 5 min, met
    * - sequencer, decoder, restore
      - 5 each
-     - BLOCK_TIME
+     - sequencer 1.2 to 2.3 min, decoder 0.7 to 1.0 min, restore 1 s
      - under 1 GB
      - 5 min, met
    * - column configuration (DRC, LVS, extraction, column_boost at 10 points, planted LVS fault)
      - 1
-     - COLUMN_TIME
+     - 30 s for the whole configuration
      - under 0.5 GB
      -
 
-CI_LINE
+The spec check took 42.9 min, the planted faults 1.4 min more, and the whole ``.ci/run``
+44.8 min, against 60 min. Memory figures are from single runs of each bench while designing
+(``/usr/bin/time``), not from the CI run.
 
 The array runs set the floor: eight of them on six slots take two waves. A 1 ns maximum step in
 the array bench gave the same counts and a read split within 3 mV of a 100 ps step at ss_cold
@@ -69,6 +71,9 @@ Notes on the sign-off runs
 - Inner nodes of the drawn column are mapped from their schematic names only where the deck
   instantiates the column itself and names the node literally. The array bench, where the column
   sits inside the macro, probes bit 15's cells by their extracted names.
+- signoff's table calls the macro rows "met on the schematic", although the run's netlist
+  holds bit 15 as Magic's extraction (its cells.spice says so), because every other block of
+  the macro is schematic.
 - Every macro bench logs ``redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored``, because the
   kit cell is supplied once for the bench and once for the sequencer. The two copies are the
   same cell.

@@ -76,9 +76,9 @@ Four attempts were run, each with the ``current`` bench at tt:
 
 4. The read wordline ended by a replica-bitline timer at the row driver (see Swing-limited read
    saves little current). On the schematic with the old wire estimates the bench gave
-   0.3128 mA. With bit 15 extracted and bits 0 to 14 carrying the extracted wiring, the same
-   bench gives 0.382 mA (sequencer 0.111, decoder with the read timer 0.060, columns
-   0.212 mA), against 0.376 mA for the first cut's read timing with the same wiring. The
+   0.3128 mA. With bit 15 extracted and bits 0 to 14 carrying the extracted wiring, the
+   sign-off run gives 0.380 mA (sequencer 0.111, decoder with the read timer 0.062, columns
+   0.207 mA), against 0.376 mA in a run of the first cut's read timing with the same wiring. The
    drawn wiring added about 70 uA, mostly on WE, BOOST, SAE and the data lines, and the timer
    costs about as much as the shorter read saves.
 

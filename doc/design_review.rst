@@ -24,7 +24,7 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - CLK is the access clock, short intervals come from kit delay cells, D is registered
        through a clock gate on writes only, and the read wordline closes one delay cell after
        SAE.
-     - ``current`` bench at tt with one supply source per block. Run: 0.382 mA against 0.3 mA with bit 15 extracted (sequencer 0.111, decoder and read timer 0.060, columns 0.212), not met and pending (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
+     - ``current`` bench at tt with one supply source per block. Run: 0.380 mA against 0.3 mA with bit 15 extracted (sequencer 0.111, decoder and read timer 0.062, columns 0.207), not met and pending (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
    * - 2
      - Posedge-to-negedge transfers and weak output drive of the sequencer overlap PRE_B and
        WE at ss_cold.
@@ -63,14 +63,14 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - Array runs near signoff's 30 minute time-out, and CI over its time.
      - Degrades margin
      - The array bench sets minutes = 60, faults aim at short rows, CI uses ``-j 6``.
-     - Timed runs in the run time notes. Run: every array run took 18 to 21.4 min and 2.8 GB, the whole CI run 49 min. The disturb bench took 9 min against 5.
+     - Timed runs in the run time notes. Run: every array run took 15 to 21.2 min at a 1 ns maximum step, the disturb bench 3.3 min on one column, and the whole CI run 45 min.
    * - 8
      - The offset budget left out the latch devices.
      - Risks sense_offset
      - The budget covers the input pair, latch and reset devices, with 9.5 mV as the aim.
      - ``offset`` at 40 samples at tt. Run, met: on the schematic sense amplifier alone, sigma
        9.35 mV about -0.61 mV (``offset_latch``, input pair mismatch removed: 6.40 mV); on the
-       extracted column, sigma 6.1 mV about -1.7 mV.
+       extracted column, sigma 6.12 mV about -1.65 mV.
    * - 9
      - The access bench could read a metastable latch, and the drawn column was the fastest.
      - Minor
@@ -140,12 +140,13 @@ error model, waits for the model. No limit was eased.
      - ``array`` bench prints the split at each SAE rise (project rows read_split and
        read_split_1v95), ``decoder`` bench the kill to wordline-off delay. Run: the wordline is
        open 0.23 ns at tt and 0.54 ns at ss_cold, but the split at SAE is still about 0.75 V at
-       ss_cold 1.4 V, and supply_current is not met (design failure notes).
+       ss_cold 1.4 V. Met: the least split is 588 mV (fs_cold, 1.4 V). supply_current is not met
+       (design failure notes).
    * - 16
      - Re-centring the kick by a larger Cb would cost 9 to 14 uA of write current.
      - Risks supply_current
      - The ratio was raised by reducing Cg (60 fF to 15 fF), and Cb stays at 19 fF.
-     - ``boost`` bench at every corner and both supplies, bit 15 extracted. Run: supply_current 0.382 mA, not met.
+     - ``boost`` bench at every corner and both supplies, bit 15 extracted. Run: supply_current 0.380 mA, not met.
    * - 17
      - The kick held only 16 mV at its shallow end on the schematic, and extraction adds
        capacitance to the bitline and NBL.
@@ -161,7 +162,7 @@ error model, waits for the model. No limit was eased.
        through transmission gates of kit devices that open 0.5 ns before SAE, and the bitlines
        floating through the decision.
      - ``offset`` bench on the extracted column at tt, 40 samples. Run, met: sigma 6.1 mV about a
-       mean of -1.7 mV, after the sense amplifier was redrawn in mirror-image halves (first
+       mean of -1.65 mV, after the sense amplifier was redrawn in mirror-image halves (first
        drawing: sigma 10.1 mV about -9.5 mV).
    * - 19
      - CI over its budget: eight array runs on six slots, and disturb at 9 minutes.

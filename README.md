@@ -65,24 +65,25 @@ its schematic (signoff/column.toml).
 
 ## Results
 
-Every figure below was made by `signoff sim` on this commit, with the sequencer synthesised to kit
-cells and simulated as transistors, bit 15 extracted and bits 0 to 14 schematic, unless the row
-says otherwise. `make test` repeats all of them in `signoff run`, whose full corner table is
-written to build/signoff/finassist/spec/table.md.
+Every figure below was made by `signoff run` in `make test`, run by `.ci/run` from a fresh
+clone, with the sequencer synthesised to kit cells and simulated as transistors, bit 15 extracted
+from the drawn column and bits 0 to 14 schematic, unless the row says otherwise. The full corner
+table is written to build/signoff/finassist/spec/table.md. signoff's table calls the macro rows
+"met on the schematic", because every block but bit 15 is schematic there.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| typical_patterns | 0 bit errors | RESULT_TYP | array, tt 1.8 V |
-| patterns_1v4 | 0 bit errors | RESULT_1V4 | array, every corner at 1.4 V |
+| typical_patterns | 0 bit errors | 0 | array, tt 1.8 V |
+| patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V |
 | read_access | at most 4.0 ns | 1.96 ns (-40 C), 1.66 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C |
 | boost_window | -0.40 to -0.15 V | -0.199 V (ss_cold, 1.4 V) to -0.346 V (ff_hot and sf_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb (one column), ff_hot and sf_hot |
-| sense_offset | sigma at most 12 mV | 6.1 mV (mean -1.7 mV) | offset, on the column, tt, 40 mismatch samples |
-| supply_current | at most 0.3 mA | 0.382 mA, not met (sequencer 0.111, decoder and read timer 0.060, columns 0.212) | current, tt, 100 MHz |
+| sense_offset | sigma at most 12 mV | 6.12 mV (mean -1.65 mV) | offset, on the column, tt, 40 mismatch samples |
+| supply_current | at most 0.3 mA | 0.380 mA, not met (sequencer 0.111, decoder and read timer 0.062, columns 0.207) | current, tt, 100 MHz |
 | column_boost_window (column alone) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
-| read_split (project row) | at least 150 mV | RESULT_SPLIT | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
-| wordline_pulses (project row) | 0 extra pulses | RESULT_PULSES | array, every corner at 1.4 V |
-| patterns_1v95 (project row) | 0 bit errors | RESULT_1V95 | array, ff_hot and sf_hot at 1.95 V |
+| read_split (project row) | at least 150 mV | 588 mV (fs_cold) to 782 mV (sf_hot) at 1.4 V, 908 and 976 mV at ff_hot and sf_hot at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
+| wordline_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
+| patterns_1v95 (project row) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V |
 | precharge_restore (project row) | at most 3.5 ns | 0.80 to 2.74 ns (ss_cold), schematic | restore, every corner |
 | sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
 | decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
