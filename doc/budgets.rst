@@ -74,6 +74,9 @@ Notes on the sign-off runs
 - signoff's table calls the macro rows "met on the schematic", although the run's netlist
   holds bit 15 as Magic's extraction (its cells.spice says so), because every other block of
   the macro is schematic.
-- Every macro bench logs ``redefinition of .subckt sky130_fd_sc_hd__inv_1, ignored``, because the
-  kit cell is supplied once for the bench and once for the sequencer. The two copies are the
-  same cell.
+- Every macro bench logs three warnings of a subcircuit defined twice, each with two equal
+  copies: ``sky130_fd_sc_hd__inv_1`` and ``precharge`` appear twice in the cell netlist that
+  signoff assembles (once for the bench or the read timer that uses them, once in their own
+  place), and ``replica_cell``, which lives in the read timer's file, comes once from that
+  netlist and once from the deck's own include of the periphery. The column's shared core is
+  included once since the macro netlist was changed to do so.
