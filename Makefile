@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings clean
+.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test clean
 
 all: sequencer
 
@@ -41,6 +41,22 @@ CROSSING_BENCHES = restore offset_latch decoder sequencer boost
 
 crossings: sequencer layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS)
+
+# Icarus testbenches of the sequencer RTL, always recompiled (under a second).
+# The bench-side delay-cell model must come ahead of the kit's Verilog, whose copy of that cell it replaces.
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_SOURCES = benches/delay_cell_model.sv $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v rtl/sequencer.sv
+IVERILOG = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
+
+logic-bench:
+	mkdir -p build/logic
+	$(IVERILOG) -s sequencer_tb -o build/logic/sequencer_tb.vvp $(LOGIC_SOURCES) benches/sequencer_tb.sv
+	timeout 300 vvp -n build/logic/sequencer_tb.vvp
+
+reset-test:
+	mkdir -p build/logic
+	$(IVERILOG) -s sequencer_reset_tb -o build/logic/sequencer_reset_tb.vvp $(LOGIC_SOURCES) benches/sequencer_reset_tb.sv
+	timeout 300 vvp -n build/logic/sequencer_reset_tb.vvp
 
 clean:
 	rm -rf build
