@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings clean
+.PHONY: all tables sequencer stimulus layout typ test crossings plots clean
 
 all: sequencer
 
@@ -41,6 +41,15 @@ CROSSING_BENCHES = restore offset_latch decoder sequencer boost
 
 crossings: sequencer layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS)
+
+# Waveforms of bit 15 for the datasheet, outside sign-off.
+PLOT_CORNER = ss_cold
+PLOT_RUNS = build/plots/$(PLOT_CORNER)/spec
+
+plots: sequencer layout
+	signoff sim sweeps/plots.toml plot_write plot_read --corner $(PLOT_CORNER) --out build/plots/$(PLOT_CORNER) -j 1
+	$(PYTHON) scripts/plot_waveforms.py write $(PLOT_RUNS)/plot_write/$(PLOT_CORNER) doc/write_kick.png
+	$(PYTHON) scripts/plot_waveforms.py read $(PLOT_RUNS)/plot_read/$(PLOT_CORNER) doc/read_split.png
 
 clean:
 	rm -rf build

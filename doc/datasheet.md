@@ -1,0 +1,183 @@
+# finassist datasheet (draft)
+
+finassist is a 16-word by 16-bit 6T SRAM macro in SKY130 (1.8 V devices only) for the register
+file and scratch memory of a low-voltage microcontroller core. A word is one row and a bit is one
+column, so every column is written on every write and there is no column multiplexer. Writes are
+helped by a negative-bitline assist: a cap_mim_m3_1 flying capacitor kicks the low bitline below
+ground by 0.15 to 0.40 V. One access takes one CLK period.
+
+Bit 15, farthest from the decoder and the sequencer, is drawn and is simulated from its extracted
+netlist in every macro bench. Bits 0 to 14 are the same devices as a schematic, with the wiring
+that the extraction of bit 15 gives.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Access clock, 50% duty. Inputs are registered at the rising edge, and the bitlines are precharged in the low phase. |
+| RST_N | input | Asynchronous reset, active low. Clears the sequencer's registers and stops any access at once, even with CLK high. |
+| CEN | input | Chip enable, active low. With CEN high no access starts and the macro stays precharged. |
+| WEN | input | Write enable, active low. Low for a write, high for a read. |
+| ASSIST | input | Negative-bitline kick on writes when high. Ignored on reads. |
+| A[3:0] | input | Word (row) address. |
+| D[15:0] | input | Write data, registered on writes only. |
+| Q[15:0] | output | Read data. Each bit is held by its own latch from the sense decision until the next read, so a write leaves Q unchanged. |
+| VDD_SEQ | supply | Sequencer. |
+| VDD_DEC | supply | Row decoder, wordline drivers and read timer. |
+| VDD_COL | supply | The sixteen columns (cells, precharge, write drivers, sense amplifiers). |
+| VSS | ground | Common ground. |
+
+The three supplies are separate so that the benches can measure each block's current. They must
+be tied to one voltage, because no other arrangement has been simulated.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply (VDD_SEQ, VDD_DEC, VDD_COL) | 1.4 | 1.8 | 1.95 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency at 1.4 V | | | 50 | MHz |
+| CLK frequency at 1.8 V | | | 100 | MHz |
+| CLK duty cycle | | 50 | | % |
+
+In the macro and column benches the inputs are driven by kit buffers (sky130_fd_sc_hd__buf_2), they change a
+quarter of the period before the rising edge of CLK, and each Q drives one kit inverter and 10 fF.
+Shorter setup and hold times have not been characterised. The patterns are written and read at
+50 MHz at every corner. At 100 MHz only the supply current has been run (tt, 1.8 V), and that
+bench does not check the data.
+
+## Operation
+
+The sequencer registers A, WEN, CEN and ASSIST at the rising edge of CLK, and D as well on a
+write. It times every control from the two CLK edges and a chain of three kit delay cells.
+PRE_B high turns the precharge off.
+
+On a write, WE turns on the write drivers, which pull one bitline low for the written value and
+hold the other at VDD. The wordline opens one delay cell after the clock, and BOOST kicks the
+low bitline below ground two cells after that if ASSIST was registered high. A nominal cell has
+already flipped before the kick, so the kick acts on the slow cells of the tail. The wordline
+closes after CLK falls, then BOOST, WE and PRE_B follow in that order, so the kick is never
+released under an open wordline and the precharge never fights the write driver.
+
+On a read, the addressed row and a replica row open together. Twelve replica cells discharge a
+replica bitline, and when it trips, the read timer raises SAE and closes the addressed wordline
+at its row driver. The split between BL and BLB at the SAE rise is therefore all that the sense
+amplifier gets. In the runs below, Q changed within the high phase of CLK.
+
+ASSIST is registered with the address, so a change of mode applies from the next access. With
+ASSIST low a write is unassisted.
+
+```
+write    -5 ns     0         5         10        15
+CLK      __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+A D WEN  X=======================================X=========
+PRE_B    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________
+WE       _____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________
+WLEN     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+WL       _______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________
+BOOST    _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+
+read     -5 ns     0         5         10        15
+CLK      __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+A WEN    X=======================================X=========
+PRE_B    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________
+RDEN     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+WLEN     ______________/‾‾‾\_______________________________
+WL       _______________/\_________________________________
+SAE      _________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________
+Q        ===================X==============================
+```
+
+The diagram is drawn to scale (0.5 ns a character) from the edges in the table below, at
+ss_cold and 50 MHz. WLEN and RDEN are internal nets from the sequencer to the row decoder and
+the read timer. WL is the addressed wordline.
+
+| Edge | ss_cold, 1.4 V, -40 C (ns) | tt, 1.8 V, 27 C (ns) |
+|---|---|---|
+| CLK rise to PRE_B high | 1.30 | 0.48 |
+| CLK rise to WE high (write) | 1.65 | 0.56 |
+| CLK rise to WL high | 2.81 (write), 2.86 (read) | 1.25 (write), 1.27 (read) |
+| CLK rise to q of the written cell crossing VDD/2 (write) | 3.34 (0), 3.21 (1) | 1.33 (0), 1.39 (1) |
+| CLK rise to BOOST high (write) | 3.70 | 1.97 |
+| CLK rise to WL low (read) | 3.47 | 1.52 |
+| CLK rise to SAE high (read) | 3.55 | 1.54 |
+| CLK rise to Q (read) | 4.82 | 2.07 |
+| CLK fall to WL low (write) | 1.87 | 0.69 |
+| CLK fall to BOOST low (write) | 2.17 | 1.03 |
+| CLK fall to SAE low (read) | 1.73 | 0.71 |
+| CLK fall to WE low (write) | 3.33 | 1.61 |
+| CLK fall to PRE_B low | 3.83 | 1.98 |
+
+Every time is between 50% crossings, from CLK at the macro pin. They come from the plot_write and
+plot_read runs of sweeps/plots.toml (`make plots`, and the same benches with `--corner tt`): one
+column with the real sequencer, row decoder and read timer as transistors, bit 15 extracted, and
+bits 0 to 14 as gate loads with their extracted wiring. They are characterisation figures and are
+not judged by sign-off.
+
+## Results
+
+The figures are from `signoff run` on signoff/finassist.toml (and signoff/column.toml for the
+column row) in `make test`. The macro benches simulate the synthesised sequencer as kit-cell
+transistors, bit 15 from its extracted netlist and bits 0 to 14 as schematic. signoff's own table
+calls these rows met on the schematic, because every block but bit 15 is schematic there. The
+column benches (boost, disturb) hold one column with the real sequencer and row driver, and
+the other fifteen columns' gate loads on the control nets. Rows marked pending have no figure
+yet, and signoff/pending lists them.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| typical_patterns | 0 bit errors | 0 | array, tt 1.8 V | bit 15 extracted |
+| patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
+| read_access | at most 4.0 ns | 1.96 ns (-40 C), 1.66 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C | bit 15 extracted |
+| boost_window | -0.40 to -0.15 V | -0.199 V (ss_cold, 1.4 V) to -0.346 V (ff_hot and sf_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
+| disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
+| sense_offset | sigma at most 12 mV | 6.12 mV (mean -1.65 mV) | offset, tt, 40 mismatch samples | extracted column |
+| write_ber | at most 1e-9 | see signoff/pending | model, ss_cold and fs_cold at -40 and 85 C | model |
+| supply_current | at most 0.3 mA | 0.380 mA, not met | current, tt 1.8 V, 100 MHz | bit 15 extracted |
+| mpfp_agreement | at most 20 mV | see signoff/pending | model, ss_cold and fs_cold at -40 and 85 C | model against transistors |
+| mc_is_agreement | ratio 0.5 to 2.0 | see signoff/pending | model, ss_cold and fs_cold at -40 and 85 C | model |
+| sequencer_bench | 0 failures | see signoff/pending | sequencer testbench in Icarus | RTL |
+| sequencer_reset | 0 unknown outputs | see signoff/pending | reset test in Icarus | RTL |
+| flow_route | 0 violations | see signoff/pending | OpenROAD flow | sequencer layout |
+| flow_setup_slack | at least 0 ns | see signoff/pending | OpenROAD flow, slow and fast, 5% derate | sequencer layout |
+| flow_hold_slack | at least 0 ns | see signoff/pending | OpenROAD flow, slow and fast, 5% derate | sequencer layout |
+| write_ber_1v3 (stretch) | at most 1e-9 | see signoff/pending | model, ss_cold at 1.3 V, -40 and 85 C | model |
+| write_ber_no_assist (stretch) | at most 1e-9 | see signoff/pending | model, ss_cold with the boost off, -40 and 85 C | model |
+| patterns_1v95 (project) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
+| wordline_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
+| read_split (project) | at least 150 mV | 588 mV (fs_cold) to 782 mV (sf_hot) | array, every corner at 1.4 V | bit 15 extracted |
+| read_split_1v95 (project) | at least 150 mV | 908 mV and 976 mV | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
+| precharge_restore (project) | at most 3.5 ns | 0.80 to 2.74 ns (ss_cold) | restore, every corner | schematic |
+| sequencer_order, _pulses, _glitches, _data (project) | 0 | 0 at every corner | sequencer, every corner | schematic (kit cells) |
+| decoder_rows, decoder_pulses (project) | 0 | 0 at every corner | decoder, every corner | schematic |
+| column_boost_window (project) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, every corner at 1.4 and 1.95 V | extracted column alone |
+
+The supply current misses its limit after four recorded attempts (Design failures, Supply current
+over its limit). The macro's current is 0.111 mA in the sequencer, 0.062 mA in the decoder and
+read timer, and 0.207 mA in the columns.
+
+## Waveforms
+
+![Assisted writes into row 15 at ss_cold](write_kick.png)
+
+Assisted writes of 0 and then 1 into row 15 of bit 15. Generated by scripts/plot_waveforms.py
+(`make plots`) from the plot_write bench of sweeps/plots.toml at ss_cold (1.4 V, -40 C). Bit 15
+is the extracted column, driven by the sequencer, row decoder and read timer as transistors, with
+bits 0 to 14 as gate loads and extracted wiring. Each kick takes its bitline to -0.200 V (BL,
+write of 0) and -0.199 V (BLB, write of 1), inside the shaded window. In both writes the cell
+has flipped before BOOST rises (by 0.36 ns and 0.49 ns).
+
+![Read of row 0 at ss_cold](read_split.png)
+
+Read of row 0 of bit 15, which holds 1, after a read of row 15, which holds 0. Generated by
+scripts/plot_waveforms.py (`make plots`) from the plot_read bench of sweeps/plots.toml at ss_cold
+(1.4 V, -40 C), with bit 15 extracted as above. The wordline closes as SAE rises, with 746 mV
+between BL and BLB. Q rises 1.95 ns after the wordline.
+
+## Layout
+
+![The drawn column, cut into four strips from the bottom (left) to the top (right)](column_layout.png)
+
+The drawn column (bit 15), cut into four strips from the bottom (left) to the top (right).
+Generated by scripts/column_layout.py with its `--picture` option. The column is 7.2 um wide and 967 um2 in area, passes the kit's KLayout DRC
+deck and Magic's full rules with no error, and matches its schematic in LVS (signoff/column.toml).
