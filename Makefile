@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test clean
+.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots clean
 
 all: sequencer
 
@@ -57,6 +57,15 @@ reset-test:
 	mkdir -p build/logic
 	$(IVERILOG) -s sequencer_reset_tb -o build/logic/sequencer_reset_tb.vvp $(LOGIC_SOURCES) benches/sequencer_reset_tb.sv
 	timeout 300 vvp -n build/logic/sequencer_reset_tb.vvp
+
+# Waveforms of bit 15 for the datasheet, outside sign-off.
+PLOT_CORNER = ss_cold
+PLOT_RUNS = build/plots/$(PLOT_CORNER)/spec
+
+plots: sequencer layout
+	signoff sim sweeps/plots.toml plot_write plot_read --corner $(PLOT_CORNER) --out build/plots/$(PLOT_CORNER) -j 1
+	$(PYTHON) scripts/plot_waveforms.py write $(PLOT_RUNS)/plot_write/$(PLOT_CORNER) doc/write_kick.png
+	$(PYTHON) scripts/plot_waveforms.py read $(PLOT_RUNS)/plot_read/$(PLOT_CORNER) doc/read_split.png
 
 clean:
 	rm -rf build
