@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings clean
+.PHONY: all tables sequencer stimulus layout typ test crossings flow clean
 
 all: sequencer
 
@@ -41,6 +41,9 @@ CROSSING_BENCHES = restore offset_latch decoder sequencer boost
 
 crossings: sequencer layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS)
+
+flow:
+	$(PYTHON) scripts/flow.py
 
 clean:
 	rm -rf build
