@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots clean
+.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots flow clean
 
 all: sequencer
 
@@ -66,6 +66,9 @@ plots: sequencer layout
 	signoff sim sweeps/plots.toml plot_write plot_read --corner $(PLOT_CORNER) --out build/plots/$(PLOT_CORNER) -j 1
 	$(PYTHON) scripts/plot_waveforms.py write $(PLOT_RUNS)/plot_write/$(PLOT_CORNER) doc/write_kick.png
 	$(PYTHON) scripts/plot_waveforms.py read $(PLOT_RUNS)/plot_read/$(PLOT_CORNER) doc/read_split.png
+
+flow:
+	$(PYTHON) scripts/flow.py
 
 clean:
 	rm -rf build
