@@ -17,7 +17,10 @@ module sequencer (
     output logic [15:0] dl
 );
 
-    // Clock gates. The enables carry rst_n, so a reset released while clk is high starts no access.
+    // Clock gates. The enables carry rst_n, so a reset that spans a rising edge of clk starts no access
+    // when it is released, even while clk is high. A pulse that starts and ends inside one high phase
+    // finds the gates still open and restarts the access from the reset registers, so RST_N must be
+    // held low across a rising edge.
     logic en_a, en_w, gclk_a, gclk_w, ga;
     assign en_a = !cen && rst_n;
     assign en_w = !cen && !wen && rst_n;
