@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots flow clean
+.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots ber-curve flow clean
 
 all: sequencer
 
@@ -66,6 +66,14 @@ plots: sequencer layout
 	signoff sim sweeps/plots.toml plot_write plot_read --corner $(PLOT_CORNER) --out build/plots/$(PLOT_CORNER) -j 1
 	$(PYTHON) scripts/plot_waveforms.py write $(PLOT_RUNS)/plot_write/$(PLOT_CORNER) doc/write_kick.png
 	$(PYTHON) scripts/plot_waveforms.py read $(PLOT_RUNS)/plot_read/$(PLOT_CORNER) doc/read_split.png
+
+# The model's error rate against supply, with and without assist, at the hardest write corner.
+CURVE_CORNER = fs_cold
+
+ber-curve: sequencer layout
+	signoff sim sweeps/plots.toml ber_curve --corner $(CURVE_CORNER) --out build/plots/curve -j 1
+	$(PYTHON) scripts/plot_error_rate.py build/plots/curve/spec/ber_curve/$(CURVE_CORNER)/command.log doc/write_error_rate.png \
+		--title "error model, $(CURVE_CORNER) at -40 C, access timing of 1.4 V"
 
 flow:
 	$(PYTHON) scripts/flow.py

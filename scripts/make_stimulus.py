@@ -47,6 +47,10 @@ def boost_accesses():
     return [Access(20.0, True, 15, 0xFFFF), Access(20.0, True, 15, 0x0000), Access(20.0, True, 15, 0xFFFF)]
 
 
+def model_accesses():
+    return [Access(20.0, True, 15, 0xFFFF), Access(20.0, True, 15, 0x0000)]
+
+
 def disturb_accesses():
     fill = [Access(10.0, True, row, 0xFFFF, assist=False) for row in range(1, 16)]
     return fill + [Access(20.0, True, 0, 0x0000) for _ in range(8)] + [Access(10.0, False, row) for row in (1, 15)]
@@ -62,7 +66,7 @@ def current_accesses():
 
 
 BENCHES = {"array": array_accesses, "access": access_accesses, "boost": boost_accesses,
-           "disturb": disturb_accesses, "current": current_accesses}
+           "disturb": disturb_accesses, "current": current_accesses, "model": model_accesses}
 
 
 # WAVEFORMS

@@ -1,4 +1,4 @@
-# finassist datasheet (draft)
+# finassist datasheet
 
 finassist is a 16-word by 16-bit 6T SRAM macro in SKY130 (1.8 V devices only) for the register
 file and scratch memory of a low-voltage microcontroller core. A word is one row and a bit is one
@@ -15,7 +15,7 @@ that the extraction of bit 15 gives.
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | input | Access clock, 50% duty. Inputs are registered at the rising edge, and the bitlines are precharged in the low phase. |
-| RST_N | input | Asynchronous reset, active low. Clears the sequencer's registers and stops any access at once, even with CLK high. |
+| RST_N | input | Asynchronous reset, active low. Clears the sequencer's registers and stops any access at once, even with CLK high. It must be held low across at least one rising edge of CLK. |
 | CEN | input | Chip enable, active low. With CEN high no access starts and the macro stays precharged. |
 | WEN | input | Write enable, active low. Low for a write, high for a read. |
 | ASSIST | input | Negative-bitline kick on writes when high. Ignored on reads. |
@@ -136,11 +136,11 @@ yet, and signoff/pending lists them.
 | supply_current | at most 0.3 mA | 0.380 mA, not met | current, tt 1.8 V, 100 MHz | bit 15 extracted |
 | mpfp_agreement | at most 20 mV | see signoff/pending | model, ss_cold and fs_cold at -40 and 85 C | model against transistors |
 | mc_is_agreement | ratio 0.5 to 2.0 | see signoff/pending | model, ss_cold and fs_cold at -40 and 85 C | model |
-| sequencer_bench | 0 failures | see signoff/pending | sequencer testbench in Icarus | RTL |
-| sequencer_reset | 0 unknown outputs | see signoff/pending | reset test in Icarus | RTL |
-| flow_route | 0 violations | see signoff/pending | OpenROAD flow | sequencer layout |
-| flow_setup_slack | at least 0 ns | see signoff/pending | OpenROAD flow, slow and fast, 5% derate | sequencer layout |
-| flow_hold_slack | at least 0 ns | see signoff/pending | OpenROAD flow, slow and fast, 5% derate | sequencer layout |
+| sequencer_bench | 0 failures | 0 of 72,104 checks | logic, the sequencer testbench in Icarus, delay cell 0.45 and 0.68 ns | RTL with the kit's cell models |
+| sequencer_reset | 0 unknown outputs | 0, twelve release points | reset, the reset test in Icarus | RTL with the kit's cell models |
+| flow_route | 0 violations | 0 | flow, the stock OpenROAD flow on sky130hd | routed sequencer |
+| flow_setup_slack | at least 0 ns | 0.076 ns (ff_n40C_1v95, 10 ns), 0.537 ns at the slow corners (20 ns) | flow, ss_n40C_1v40, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v95, 5% derate | routed sequencer, extracted parasitics |
+| flow_hold_slack | at least 0 ns | 0.170 ns (ff_100C_1v95) | flow, the same four corners, 5% derate | routed sequencer, extracted parasitics |
 | write_ber_1v3 (stretch) | at most 1e-9 | see signoff/pending | model, ss_cold at 1.3 V, -40 and 85 C | model |
 | write_ber_no_assist (stretch) | at most 1e-9 | see signoff/pending | model, ss_cold with the boost off, -40 and 85 C | model |
 | patterns_1v95 (project) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
