@@ -48,6 +48,21 @@ ngspice run, and memory the peak resident size of one run.
      - sequencer 1.2 to 2.3 min, decoder 0.7 to 1.0 min, restore 1 s
      - under 1 GB
      - 5 min, met
+   * - model (python3 -m model)
+     - 6 (ss_cold and fs_cold at -40 and 85 C, ss_cold at 1.3 V), and 4 more for the planted fault
+     - 5.5 to 7.6 min with six at once (signoff sim, not the CI run)
+     - 1.5 GB
+     - 10 min, met
+   * - logic, reset (Icarus)
+     - 1 each
+     - under 2 s
+     - 0.1 GB
+     -
+   * - flow (OpenROAD, sky130hd, two cores)
+     - 1
+     - 53 to 57 s
+     - 0.6 GB
+     -
    * - column configuration (DRC, LVS, extraction, column_boost at 10 points, planted LVS fault)
      - 1
      - 30 s for the whole configuration

@@ -232,3 +232,54 @@ set_b and reset_b 7.7 fF). The nominal offset is -1.0 mV at tt and at ss_cold, t
 takes 0.52 ns at tt, and 40 samples give sigma 6.1 mV about a mean of -1.7 mV, all extracted.
 The hold and hold_b pair still differs by 0.39 fF, because hold_b also drives the output stage,
 and BL and BLB differ by 0.8 fF in the bitcells, worth about 3 mV of offset.
+
+Reset pulse inside one high phase of CLK
+----------------------------------------
+
+The sequencer testbench found that an RST_N pulse that starts and ends inside one high phase of
+CLK restarts the access: the clock gates latched their enables at the rising edge and are still
+open when the reset ends, so the delay chain starts again from the reset registers. On an
+assisted write WE and WLEN rise again with AL = 0 and DL = 0, and word 0 is written with zeros.
+The sequencer's comment had claimed that such a release starts no access.
+
+Fix: a rule, not a circuit change. RST_N must be held low across a rising edge of CLK, which is
+written in the RTL and the datasheet. The testbench counts such pulses apart (runt_accesses, 16
+of 16 restart an access) and does not count them as failures, because they lie outside that rule.
+
+Error model: a replayed control waveform set every timestep
+-----------------------------------------------------------
+
+The first margin deck replayed the recorded WL, PRE_B, WE, BOOST and DL waveforms point by point,
+454 points each. Every PWL corner is a breakpoint, so one write transient took 1.2 s, and one
+model run would have taken over 20 minutes.
+
+Fix: each waveform is reduced to the corners that keep it within 1% of VDD (about 120 corners in
+all), the maximum step is 500 ps and the truncation-error tolerance is tightened (trtol=1). Three
+margins moved by at most 1.3 mV against a 20 ps maximum step with every corner kept, at 0.45 s a
+transient.
+
+Error model: the failure point did not settle at ss_cold, -40 C
+---------------------------------------------------------------
+
+With the assist at ss_cold, -40 C, the failure point lies about 13 sigma out, where two failure
+mechanisms are nearly equally probable (the written-side pass gate alone, and both pass gates
+with the written-side pull-up). The random search picked one or the other after each refit, and
+the point moved by 2.1, 0.4, 1.6, 0.4, 0.3 and 0.16 sigma in six refits, so the run stopped
+without a result.
+
+Fix: the sampled point is polished onto the closest point of the fitted failure edge by the
+Hasofer-Lind iteration, the refit adds points only along the axes where the margin moves by at
+least a tenth of the steepest one, and up to eight refits are allowed. The run then settled in
+seven refits.
+
+Error model: the supply search stepped upwards
+----------------------------------------------
+
+The first search for the supply of the Monte Carlo check compared the distance of the failure
+point at the run's supply with a distance along a fixed direction at the lower supply. At ss_cold
+the fixed direction gave a larger distance at 1.2 V (16.2 sigma) than the failure point at 1.4 V
+(12.9 sigma), so the secant step went up to 2.07 V.
+
+Fix: every supply is judged by the same measure (the failure edge along the assisted failure
+direction, from a parabola through the margins at 0, 3 and 6 sigma), the search steps down by
+0.2 V until the target is bracketed, and then takes secant steps inside the bracket.

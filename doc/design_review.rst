@@ -185,6 +185,18 @@ error model, waits for the model. No limit was eased.
      - Project rows precharge_restore, sequencer_order, sequencer_pulses,
        sequencer_glitches, sequencer_data, decoder_rows and decoder_pulses. Run, met at every
        corner, and at the crossings in doc/crossings.rst.
+   * - 22
+     - The write failure point lies far out at 1.4 V. At fs_cold 1.4 V bit 15 still wrote a 0
+       without assist with its pass gate and pull-up both shifted 0.35 V against the write, so
+       the supply where the error rate is near 1e-3 lies below the range where the sequencer
+       and decoder are known to run.
+     - Risks mc_is_agreement
+     - The model's cell, write driver, precharge and bitline run on a supply of their own, with
+       the access timing of the corner recorded at the corner's supply. The run prints the supply
+       of the Monte Carlo check and the failure-point distance with and without assist.
+     - ``model`` bench at ss_cold and fs_cold, -40 and 85 C (doc/error_model.rst). Run, met: the Monte Carlo
+       check ran at 0.94 to 1.05 V with mc_is_ratio 0.948 to 1.017, and the failure point lies
+       8.7 to 13.3 sigma out with assist and 4.1 to 7.0 sigma without, at 1.4 V.
 
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up
 row applies.

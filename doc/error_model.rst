@@ -76,9 +76,95 @@ of the fit (fixed seed) with importance sampling: ``mc_is_ratio``. The supply us
 Results
 -------
 
-RESULTS_TABLE
+The figures below are from ``signoff sim signoff/finassist.toml model --corner ss_cold,fs_cold``
+on the committed model (the same runs that ``signoff run`` makes in CI; every seed is fixed, so
+the figures repeat exactly). The error rates are the model's. The failure distance is in sigma of
+the six threshold shifts, and the transistor margin at the final failure point is judged by
+mpfp_agreement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - write_ber (distance)
+     - write_ber_unassisted (distance)
+     - mpfp_error_mv
+     - Supply of the check
+     - Monte Carlo, importance sampling, ratio
+   * - ss_cold, -40 C
+     - 5.8e-41 (13.29)
+     - 1.9e-12 (6.96)
+     - 1.5
+     - 1.053 V
+     - 9.60e-4, 1.01e-3, 0.948
+   * - ss_cold, 85 C
+     - 6.6e-30 (11.28)
+     - 2.9e-10 (6.17)
+     - 0.5
+     - 0.969 V
+     - 1.88e-3, 1.94e-3, 0.966
+   * - fs_cold, -40 C
+     - 2.7e-23 (9.89)
+     - 6.4e-7 (4.82)
+     - 1.5
+     - 1.019 V
+     - 6.81e-4, 6.70e-4, 1.017
+   * - fs_cold, 85 C
+     - 1.2e-18 (8.71)
+     - 2.1e-5 (4.07)
+     - 0.5
+     - 1.000 V
+     - 6.16e-4, 6.45e-4, 0.955
+   * - ss_cold, -40 C, 1.3 V (stretch)
+     - 4.0e-33 (11.87)
+     - 1.6e-9 (5.92)
+     - 0.5
+     - 1.019 V
+     - 3.31e-3, 3.36e-3, 0.986
+   * - ss_cold, 85 C, 1.3 V (stretch)
+     - 2.6e-25 (10.33)
+     - 3.8e-8 (5.35)
+     - 1.5
+     - 0.942 V
+     - 7.08e-4, 7.36e-4, 0.962
+
+- Every assisted row meets 1e-9 by many decades, and fs_cold at 85 C is the worst (8.7 sigma).
+  The assist gains 4.6 to 6.3 sigma of failure distance at 1.4 V.
+- Without assist the rate is over 1e-9 at fs_cold (stretch row write_ber_no_assist is judged at
+  ss_cold only, where it holds at 1.4 V) and at ss_cold 1.3 V.
+- At the failure point the written side's pass gate carries most of the shift (at fs_cold, -40 C:
+  xpg1 +8.7 sigma, +507 mV, xpg2 +4.2 sigma, xpu1 +1.8 sigma). The kit's threshold sigmas are
+  52.9 mV (pass gate, 0.42/0.15), 23.1 mV (pull-down, 0.84/0.15) and 20.3 mV (pull-up,
+  0.42/0.15) at fs_cold, -40 C. A shift of 500 mV lies far outside the range where the kit's
+  mismatch model was fitted, so the tail figures say that the write is not the limit of the
+  macro rather than give a number to trust.
+- The transistor margin at the final failure point is within 1.5 mV of zero everywhere, which
+  is the resolution of the bisection.
+- Each Monte Carlo check fell at 0.94 to 1.05 V, below the macro's range, as planned. The
+  relative error of importance sampling was under 1.1%, and of the Monte Carlo count 1.7% to
+  4.1%.
+
+The error rate against supply (``make ber-curve``, fs_cold, -40 C, access timing of 1.4 V, the
+cell and write path on the lowered supply) is plotted in doc/write_error_rate.png:
+
+============  =========================  ==========================
+Supply (V)    Assisted (distance)        Unassisted (distance)
+============  =========================  ==========================
+1.0           6.0e-2 (1.52)              2.1e-1 (0.83)
+1.1           1.1e-7 (5.26)              3.0e-2 (1.86)
+1.2           7.6e-12 (6.83)             1.7e-3 (2.88)
+1.3           2.2e-17 (8.45)             5.1e-5 (3.86)
+1.4           3.3e-23 (9.91)             6.3e-7 (4.82)
+============  =========================  ==========================
+
+The curve run and the sign-off run at 1.4 V differ slightly (9.91 against 9.89 sigma) because the
+curve's first flow starts from 1.0 V and its cross terms are tested there.
 
 CPU
 ---
 
-RUN_TIMES
+One model run took 5.5 to 7.6 minutes on one core, with six runs at once on the 8-core machine
+(327 to 453 s, 87 to 119 transistor margins, 581 to 785 transients), against the 10 minutes
+allowed. The access timing takes about 20 s, the sigmas about 10 s, and a write transient about
+0.45 s. One process needs under 0.2 GB for the margins, and 1.5 GB while the timing run holds
+the macro's periphery. The curve (ten flows) took 9 minutes.

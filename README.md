@@ -58,6 +58,7 @@ schematic, with the wiring that the extraction of the drawn column gives.
 | column | cells/column.sp | sixteen bitcells with their periphery (column_core), drawn |
 | sequencer | rtl/sequencer.sv | clock gates, three kit delay cells and one gate per control |
 | macro | cells/sram16x16.sp, cells/periphery.sp | sequencer, decoder and read timer; bits 0 to 14 as column_load, bit 15 as column |
+| error model | model/ | write margin of one cell by bisection, quadratic fit, failure-point search and importance sampling (doc/error_model.rst) |
 
 The layout is 7.2 um wide (the pitch is set by a row of write-driver devices) and 967 um2 in
 area. It passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS matches
@@ -87,11 +88,22 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 | precharge_restore (project row) | at most 3.5 ns | 0.80 to 2.74 ns (ss_cold), schematic | restore, every corner |
 | sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
 | decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
-| write_ber, mpfp_agreement, mc_is_agreement | | not built | the error model is still to come |
+| write_ber | at most 1e-9 | 1.2e-18 (fs_cold, 85 C) to 5.8e-41 (ss_cold, -40 C), from the model | model, ss_cold and fs_cold at -40 and 85 C |
+| mpfp_agreement | at most 20 mV | 0.5 to 1.5 mV, model against schematic transistors | model, the same four runs |
+| mc_is_agreement | 0.5 to 2.0 | 0.948 to 1.017, at a cell supply of 0.97 to 1.05 V, from the model | model, the same four runs |
+| write_ber_1v3 (stretch) | at most 1e-9 | 4.0e-33 (-40 C) and 2.6e-25 (85 C), from the model | model, ss_cold at 1.3 V |
+| write_ber_no_assist (stretch) | at most 1e-9 | 1.9e-12 (-40 C) and 2.9e-10 (85 C) at ss_cold, from the model | model, ss_cold |
+| sequencer_bench | 0 failures | 0 of 72,104 checks | logic (Icarus testbench, kit cell models, delay cell 0.45 and 0.68 ns) |
+| sequencer_reset | 0 unknown outputs | 0 over twelve release points | reset (Icarus) |
+| flow_route | 0 violations | 0 | flow (stock OpenROAD flow, sky130hd) |
+| flow_setup_slack | at least 0 ns | 0.076 ns (ff_n40C_1v95 at 10 ns) | flow, ss_n40C_1v40 and ss_100C_1v40 at 20 ns, ff_n40C_1v95 and ff_100C_1v95 at 10 ns, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.170 ns (ff_100C_1v95) | flow, the same corners |
 
-Rows that are not met, and parts that are not built, are listed in signoff/pending. The supply
-current misses its limit after four recorded attempts (doc/design_failures.rst, Supply current
-over its limit).
+The model rows come from the runs listed in doc/error_model.rst, made by `signoff sim` on the
+model bench with fixed seeds, which `signoff run` repeats in CI. The datasheet is doc/datasheet.md.
+
+Rows that are not met are listed in signoff/pending. The supply current misses its limit after
+four recorded attempts (doc/design_failures.rst, Supply current over its limit).
 
 Outside sign-off:
 
@@ -104,8 +116,9 @@ Outside sign-off:
 ## Tools and commands
 
 The project needs the machine's `signoff` command, ngspice, Yosys (with read_slang), Icarus
-Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with numpy and
-pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose
+Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD with the stock
+flow under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for the plots), and the SKY130
+kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -117,6 +130,10 @@ pending list.
 | `make tables` | gm/ID and delay tables of the five corners in tables/ |
 | `make sequencer` | the sequencer netlist in build/sequencer/ |
 | `make crossings` | the block benches at the crossing corners of sweeps/crossings.toml, outside sign-off |
+| `make logic-bench`, `make reset-test` | the sequencer testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with slack at the slow and fast corners |
+| `make plots` | the write and read waveforms of the datasheet (needs matplotlib) |
+| `make ber-curve` | the model's error rate against supply, with and without assist (about 10 minutes, needs matplotlib) |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
