@@ -55,10 +55,10 @@ We fit the margin in the six threshold shifts (``xpg1``, ``xpd1``, ``xpu1`` on t
   5 sigma, widened by half until one fails, then balls around the closest failure, halved each
   time that they hold no closer one. The point is then moved onto the failure edge and polished
   by the Hasofer-Lind iteration. A run in which no failure lies within 40 sigma exits non-zero.
-- The fit is refined with one transistor margin a sigma inwards along every axis around the
-  point, and refitted with weights (1 + (d/2)^2)^-2 on the distance d from the point. Search and
-  refit repeat until the point moves by less than 0.1 sigma, at most eight times, or the run exits
-  non-zero.
+- The fit is refined with one transistor margin a sigma inwards from the point along every axis
+  on which the fitted margin moves by at least a tenth of its steepest slope, and refitted with
+  weights (1 + (d/2)^2)^-2 on the distance d from the point. Search and refit repeat until the
+  point moves by less than 0.1 sigma, at most eight times, or the run exits non-zero.
 - The transistors are then run at that final point, which no fit has seen, and the absolute
   difference of their margin from the model's is ``mpfp_error_mv``. The model's margin there is
   zero, so this is the transistor margin at the point, to the 1 mV of the bisection.
@@ -156,6 +156,9 @@ Supply (V)    Assisted (distance)        Unassisted (distance)
 1.3           2.2e-17 (8.45)             5.1e-5 (3.86)
 1.4           3.3e-23 (9.91)             6.3e-7 (4.82)
 ============  =========================  ==========================
+
+The logs of a run carry one ngspice warning, the precharge subcircuit defined twice in the netlist
+that signoff assembles (two equal copies, as in the macro benches).
 
 The curve run and the sign-off run at 1.4 V differ slightly (9.91 against 9.89 sigma) because the
 curve's first flow starts from 1.0 V and its cross terms are tested there.
