@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots ber-curve flow clean
+.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots ber-curve ledger flow clean
 
 all: sequencer
 
@@ -74,6 +74,11 @@ ber-curve: sequencer layout
 	signoff sim sweeps/plots.toml ber_curve --corner $(CURVE_CORNER) --out build/plots/curve -j 1
 	$(PYTHON) scripts/plot_error_rate.py build/plots/curve/spec/ber_curve/$(CURVE_CORNER)/command.log doc/write_error_rate.png \
 		--title "error model, $(CURVE_CORNER) at -40 C, access timing of 1.4 V"
+
+# The energy ledger of a write and a read at tt, outside sign-off.
+ledger: sequencer layout
+	signoff sim sweeps/plots.toml ledger --corner tt --out build/ledger -j 1
+	$(PYTHON) scripts/ledger.py build/ledger/spec/ledger/tt
 
 flow:
 	$(PYTHON) scripts/flow.py

@@ -6,6 +6,17 @@ finassist disturb: fifteen rows hold 1 while row 0 takes eight boosted writes of
 .include column_harness.sp
 .csparam vhalf={vdd/2} kicks={edge15} kicks_end={edge23}
 
+* JUNCTION PROBE
+* The n+ junctions that the kick forward-biases: on the kicked bitline the sixteen pass-gate drains
+* and the write pull-down's drain, on NBL the two pull-down sources and the clamp's drain. Gate,
+* drain and source share one node, so only the junctions conduct. The probe is set to the deepest
+* kick after the transient.
+Vjunction junction 0 0
+XJpass junction junction junction vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0 pd=1.42 ps=0 m=16
+XJpull junction junction junction vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0 pd=2.58 ps=0 m=2
+XJpull_bl junction junction junction vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0 pd=2.58 ps=0
+XJclamp junction junction junction vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0 pd=3.58 ps=0
+
 .tran 20p {stop_time} 0 50p
 
 .control
@@ -26,7 +37,7 @@ save v(xcol.xcore.xcell12.q)
 save v(xcol.xcore.xcell13.q)
 save v(xcol.xcore.xcell14.q)
 save v(xcol.xcore.xcell15.q)
-save bl
+save bl i(vjunction)
 run
 let cell1 = v(xcol.xcore.xcell1.q)
 let cell2 = v(xcol.xcore.xcell2.q)
@@ -58,5 +69,11 @@ end
 meas tran kick_min_v min v(bl) from=$&kicks to=$&kicks_end
 echo "flips = $&flips"
 echo "lowest_high_v = $&lowest_high_v"
+
+* JUNCTION CURRENT AT THE DEEPEST KICK
+alter vjunction dc = $&kick_min_v
+op
+let junction_ua = 1e6 * i(vjunction)
+echo "junction_ua = $&junction_ua"
 .endc
 .end

@@ -29,12 +29,16 @@ def checkerboard(row, inverse):
 
 
 # ACCESS LISTS
-def array_accesses():
+def array_accesses(period_ns=20.0):
     accesses = []
     for inverse in (False, True):
-        accesses += [Access(20.0, True, row, checkerboard(row, inverse)) for row in range(16)]
-        accesses += [Access(20.0, False, row) for row in range(16)]
+        accesses += [Access(period_ns, True, row, checkerboard(row, inverse)) for row in range(16)]
+        accesses += [Access(period_ns, False, row) for row in range(16)]
     return accesses
+
+
+def array_100mhz_accesses():
+    return array_accesses(10.0)
 
 
 def access_accesses():
@@ -57,15 +61,17 @@ def disturb_accesses():
 
 
 def current_accesses():
+    """Twelve accesses with the assist, then ten more without it: writes on even accesses, each read
+    back at once, and the data inverted from one pair to the next."""
     accesses = []
-    for index in range(12):
+    for index in range(22):
         row = (index // 2 * 5) % 16
         data = 0xA5A5 ^ (0xFFFF * (index // 2 % 2))
-        accesses.append(Access(10.0, index % 2 == 0, row, data))
+        accesses.append(Access(10.0, index % 2 == 0, row, data, assist=index < 12))
     return accesses
 
 
-BENCHES = {"array": array_accesses, "access": access_accesses, "boost": boost_accesses,
+BENCHES = {"array": array_accesses, "array_100mhz": array_100mhz_accesses, "access": access_accesses, "boost": boost_accesses,
            "disturb": disturb_accesses, "current": current_accesses, "model": model_accesses}
 
 
