@@ -3,12 +3,14 @@ finassist energy ledger: supply of each block and swing of the largest nets, alt
 .include ../cells/sram16x16.sp
 .include stimulus/current.sp
 .include macro_harness.sp
-.csparam fprobe=10e6
+.csparam fprobe=100e9
 
 * CAPACITANCE PROBES
 * An AC current into a net at the operating point gives its capacitance as Im(I/V) / (2 pi f). Each
 * probe carries no current in the transient. Nets of one kind in every column or row are probed
-* once, in bit 15 where the drawn column holds them.
+* once, in bit 15 where the drawn column holds them. The probe runs at 100 GHz, so that a net joined
+* to another through a conducting channel (the sense amplifier's drains through its input pair, at
+* the operating point) shows its own capacitance and not theirs too.
 Iprobe_pre_b 0 xmem.pre_b dc 0 ac 0
 Iprobe_we 0 xmem.we dc 0 ac 0
 Iprobe_boost 0 xmem.boost dc 0 ac 0

@@ -50,15 +50,17 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - Blocks write_ber, mpfp_agreement, mc_is_agreement
      - The margin is the largest rise of the write driver's ground for which the cell still
        holds the written value at the end of the access, found by bisection.
-     - Error model not built yet (pending).
+     - ``model`` bench at ss_cold and fs_cold, -40 and 85 C (doc/error_model.rst). Run, met:
+       write_ber, mpfp_agreement (0.5 to 1.5 mV) and mc_is_agreement (0.948 to 1.017).
    * - 6
      - Outputs unknown after reset, and an unregistered ASSIST can release a kick under an open
        wordline.
      - Blocks sequencer_reset
      - Every output register resets to its idle value, and ASSIST is registered with the
        address.
-     - Built into the sequencer RTL. The reset test and the testbench case that moves ASSIST
-       through an access are not built yet (pending).
+     - ``reset`` (Icarus, no unknown output over twelve release points) and ``logic`` (the
+       testbench moves ASSIST through every point of an access). Run, met: 0 unknown outputs
+       and 0 failed checks.
    * - 7
      - Array runs near signoff's 30 minute time-out, and CI over its time.
      - Degrades margin
@@ -82,8 +84,9 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - Blocks write_ber
      - The write driver holds the non-written bitline at VDD with a PMOS while WE is on, and
        the clamp opens before the kick edge.
-     - ``boost`` bench at every corner. The error-model comparison with and without assist is
-       not built yet (pending).
+     - ``boost`` bench at every corner, and the ``model`` bench, which prints the failure
+       point's distance with and without assist. Run: 8.7 to 13.3 sigma with assist against
+       4.1 to 7.0 sigma without, at 1.4 V.
    * - 11
      - The address and WLEN change on the same clock edge, so the previously decoded row can
        pulse during a write.
@@ -104,7 +107,8 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - Blocks mpfp_agreement
      - The search and refit repeat until the failure point stops moving, and the transistors
        are then run at that final point, which is left out of the fit.
-     - Error model not built yet (pending).
+     - ``model`` bench. Run, met: mpfp_agreement 0.5 to 1.5 mV at the final point, which the
+       fit did not hold.
    * - 14
      - One minimum over both writes hides a shallow kick on one bitline.
      - Blocks boost_window

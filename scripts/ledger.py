@@ -65,12 +65,12 @@ def plain_name(name):
 def read_waveforms(path):
     """Waveforms of a wrdata file, under plain names (a node's name, or SOURCE#branch for a current)."""
     path = pathlib.Path(path)
-    header = path.read_text().splitlines()[0].split() if path.is_file() else []
     columns = read_vectors(path, [])
-    renamed = {plain_name(name): values for name, values in columns.items()}
-    if len(renamed) != len(header):
+    # wrdata's "all" repeats the time scale as a vector of its own; any other repeat is an error.
+    header = [plain_name(name) for name in path.read_text().splitlines()[0].split() if name.lower() != "time"]
+    if len(set(header)) != len(header):
         raise WaveformError(f"{path.name} names a waveform twice")
-    return renamed
+    return {plain_name(name): values for name, values in columns.items()}
 
 
 def read_capacitances(log):
@@ -108,8 +108,11 @@ def access_counts():
 
 
 def rises(values, mask):
-    """Sum of every upward step of a waveform inside the mask, in volts."""
-    steps = np.diff(values)
+    """Sum of every upward step of a waveform above ground inside the mask, in volts.
+
+    A bitline that the kick took below ground comes back to ground by coupling when the plate is
+    released, and that charge is the plate's, so only the part above ground is counted."""
+    steps = np.diff(np.maximum(values, 0.0))
     return float(np.sum(np.where(mask & (steps > 0), steps, 0.0)))
 
 
