@@ -8,7 +8,7 @@ finassist read timing: wordline, SAE and the bit 15 split on the two reads of th
 .tran 20p {stop_time} 0 50p
 
 .control
-save q15 xmem.pre_b xmem.wl0 xmem.wl15 xmem.sae xmem.bl15 xmem.blb15 xmem.xper.kill xmem.xper.rwl xmem.xper.xtimer.rbl
+save q15 xmem.pre_b xmem.wl0 xmem.wl15 xmem.sae xmem.bl15 xmem.blb15 xmem.xper.rwl xmem.xper.rbl xmem.xper.wlen
 save i(vseq) i(vdec) i(vcol)
 run
 
@@ -24,8 +24,8 @@ foreach read 0 1
   meas tran wl_on when v(xmem.wl$&row)=$&vhalf rise=1 td=$&start
   meas tran wl_off when v(xmem.wl$&row)=$&vhalf fall=1 td=$&start
   meas tran rwl_on when v(xmem.xper.rwl)=$&vhalf rise=1 td=$&start
-  meas tran rbl_trip when v(xmem.xper.xtimer.rbl)=$&vhalf fall=1 td=$&start
-  meas tran kill_on when v(xmem.xper.kill)=$&vhalf rise=1 td=$&start
+  meas tran rbl_trip when v(xmem.xper.rbl)=$&vhalf fall=1 td=$&start
+  meas tran wlen_off when v(xmem.xper.wlen)=$&vhalf fall=1 td=$&start
   meas tran pre_off when v(xmem.pre_b)=$&vhalf fall=1 td=$&start
   meas tran sae_on when v(xmem.sae)=$&vhalf rise=1 td=$&start
   meas tran sae_off when v(xmem.sae)=$&vhalf fall=1 td=$&start
@@ -38,8 +38,9 @@ foreach read 0 1
   let split = 1e3 * abs(bl_at - blb_at)
   let f = 1e9 * (rbl_trip - wl_on)
   echo "wl_to_rbl_half_ns_read$read = $&f"
-  let f = 1e9 * (kill_on - wl_on)
-  echo "wl_to_kill_ns_read$read = $&f"
+* The replica bitline is the kill: its fall through VDD/2 ends the read wordline at the enable gate.
+  let f = 1e9 * (wlen_off - rbl_trip)
+  echo "kill_to_wlen_fall_ns_read$read = $&f"
   let f = 1e9 * (pre_off - sae_off)
   echo "sae_off_to_precharge_ns_read$read = $&f"
   let f = 1e9 * (sae_on - wl_on)
@@ -57,6 +58,8 @@ foreach read 0 1
   echo "split_mv_read$read = $&split"
   let f = min(bl_min, blb_min)
   echo "bitline_min_v_read$read = $&f"
+  let f = 1e3 * (min(bl_at, blb_at) - f)
+  echo "bitline_fall_after_sae_mv_read$read = $&f"
   let f = 1e9 * q_at
   echo "read_ns_read$read = $&f"
 end

@@ -9,7 +9,7 @@ XPG1 bl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XPG2 blb wl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends replica_cell
 
-.subckt read_timer rwl rden pre_b sae kill vdd vss
+.subckt read_timer rwl rden pre_b sae rbl vdd vss
 
 * REPLICA CELLS
 * Twelve cells on the replica wordline discharge the replica bitline twelve times as fast as a read
@@ -27,10 +27,10 @@ Xrc8 rbl rblb rwl vdd vss replica_cell
 Xrc9 rbl rblb rwl vdd vss replica_cell
 Xrc10 rbl rblb rwl vdd vss replica_cell
 Xrc11 rbl rblb rwl vdd vss replica_cell
-Xrc12 rbl rblb vss vdd vss replica_cell
-Xrc13 rbl rblb vss vdd vss replica_cell
-Xrc14 rbl rblb vss vdd vss replica_cell
-Xrc15 rbl rblb vss vdd vss replica_cell
+Xrc12 rbl rblb rwl vdd vss replica_cell
+Xrc13 rbl rblb rwl vdd vss replica_cell
+Xrc14 rbl rblb rwl vdd vss replica_cell
+Xrc15 rbl rblb rwl vdd vss replica_cell
 
 * BITLINE LOAD
 * The column's own precharge, and the devices of the write driver and the sense amplifier that
@@ -47,18 +47,18 @@ XSBB vdd rblb vdd vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5
 Crbl rbl vss 17.9f $ bitline wiring, as extracted from the drawn column
 Crblb rblb vss 17.1f $ bitline wiring, as extracted from the drawn column
 
-* TRIP AND KILL
-* kill stays high until the precharge restores the replica bitline, well after WLEN has deselected
-* the row, so the wordline cannot open again.
-XTP kill rbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 45 fF of kill line in about 50 ps at tt, trips above VDD/2
-XTN kill rbl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ releases the kill once the precharge is on
+* TRIP
+* The replica bitline itself is the kill (rbl, kill_b at the decoder's enable gate), so the read
+* wordline ends two gates after the trip. trip only starts SAE.
+XTP trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trips above VDD/2 against the minimum NMOS
+XTN trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, releases the trip once the precharge is on
 
 * SENSE ENABLE
 * rden is low outside the read window, so SAE falls at the clock's fall, before the precharge.
-XSN1 sae_b kill sae_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair into the driver's 30 fF
-XSN2 sae_s rden vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, early input at the rail
-XSP1 sae_b kill vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sae_b high until the replica trips
+XSN1 sae_b trip sae_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair into the driver's 40 fF
+XSN2 sae_s rden vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, early input at the rail
+XSP1 sae_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds sae_b high until the replica trips
 XSP2 sae_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the SAE fall edge at the end of rden
-XDP sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 220 fF of sense amplifiers and wire, rise under 0.3 ns at ss_cold
+XDP sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 220 fF of sense amplifiers and wire
 XDN sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fall under 0.3 ns at ss_cold
 .ends read_timer
