@@ -8,6 +8,7 @@
 .param wlen_off=4n
 .param kill_on=2.5n
 .param kill_off=5n
+.param rden_off=4.5n
 .csparam vdd_cs={vdd}
 .csparam period_cs={period}
 
@@ -22,21 +23,21 @@ Va1 a1_src 0 pwl(0 {vdd} {edge} 0 {2*period} 0 {2*period+edge} {vdd} {4*period} 
 Va2 a2_src 0 pwl(0 {vdd} {edge} 0 {4*period} 0 {4*period+edge} {vdd} {8*period} {vdd}) r=0
 Va3 a3_src 0 pwl(0 {vdd} {edge} 0 {8*period} 0 {8*period+edge} {vdd} {16*period} {vdd}) r=0
 Vwlen wlen_src 0 pwl(0 0 {wlen_on} 0 {wlen_on+edge} {vdd} {wlen_off} {vdd} {wlen_off+edge} 0 {period} 0) r=0
-* Odd rows are read: kill rises inside the pulse and falls again after WLEN. Even rows are written,
-* and their pulse ends with WLEN. we is high on writes, so the replica row pulses on reads only.
-Vkill kill_src 0 pwl(0 0 {period+kill_on} 0 {period+kill_on+edge} {vdd} {period+kill_off} {vdd} {period+kill_off+edge} 0 {2*period} 0) r=0
-Vwe we_src 0 pwl(0 {vdd} {period} {vdd} {period+edge} 0 {2*period} 0 {2*period+edge} {vdd}) r=0
+* Odd rows are read: rden opens the replica row with WLEN and holds it past WLEN, and kill_b falls
+* inside the pulse and rises again after WLEN. Even rows are written, and their pulse ends with WLEN.
+Vkill kill_src 0 pwl(0 {vdd} {period+kill_on} {vdd} {period+kill_on+edge} 0 {period+kill_off} 0 {period+kill_off+edge} {vdd} {2*period} {vdd}) r=0
+Vrden rden_src 0 pwl(0 0 {period+wlen_on} 0 {period+wlen_on+edge} {vdd} {period+rden_off} {vdd} {period+rden_off+edge} 0 {2*period} 0) r=0
 
 Xbuf0 a0_src 0 0 vstim vstim a0 sky130_fd_sc_hd__buf_2
 Xbuf1 a1_src 0 0 vstim vstim a1 sky130_fd_sc_hd__buf_2
 Xbuf2 a2_src 0 0 vstim vstim a2 sky130_fd_sc_hd__buf_2
 Xbuf3 a3_src 0 0 vstim vstim a3 sky130_fd_sc_hd__buf_2
 Xbufen wlen_src 0 0 vstim vstim wlen sky130_fd_sc_hd__buf_2
-Xbufkill kill_src 0 0 vstim vstim kill sky130_fd_sc_hd__buf_4
-Xbufwe we_src 0 0 vstim vstim we sky130_fd_sc_hd__buf_2
+Xbufkill kill_src 0 0 vstim vstim kill_b sky130_fd_sc_hd__buf_4
+Xbufrden rden_src 0 0 vstim vstim rden sky130_fd_sc_hd__buf_2
 
 * DECODER
-Xdec a0 a1 a2 a3 wlen we kill wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
+Xdec a0 a1 a2 a3 wlen rden kill_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd 0 row_decoder
 
 * WORDLINE LOADS
 * Each wordline carries the gates of its 32 pass gates, with drain and source grounded for the full
@@ -77,7 +78,7 @@ XM30 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XM31 vss wl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* The replica wordline carries the 24 pass gates of the twelve replica cells.
+* The replica wordline carries the 32 pass gates of the sixteen replica cells.
 XMrwl0 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrwl1 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrwl2 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -102,6 +103,14 @@ XMrwl20 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XMrwl21 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrwl22 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrwl23 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl24 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl25 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl26 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl27 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl28 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl29 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl30 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrwl31 0 rwl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 Xload0 wl0 0 pass_gates
 Xload1 wl1 0 pass_gates
@@ -123,14 +132,15 @@ Xload15 wl15 0 pass_gates
 .tran 5p 97n 0 20p
 
 .control
-save v(wlen) v(kill) v(rwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+save v(wlen) v(kill_b) v(rwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 run
 
 * SELECTED ROW TIMING
-* Even rows end with WLEN, odd rows with kill. The replica wordline rises with each odd row.
+* Even rows end with WLEN, odd rows with kill_b. The replica wordline rises with each odd row.
 let half = vdd_cs / 2
 let low = vdd_cs / 10
 let high = 9 * vdd_cs / 10
+let leak = 0.3
 let rise_worst = 0
 let fall_worst = 0
 let kill_worst = 0
@@ -146,7 +156,7 @@ while k < 16
     meas tran wl_off trig v(wlen) val=$&half td=$&start fall=1 targ v(wl$&k) val=$&half td=$&start fall=1
     let fall_worst = max(fall_worst, wl_off)
   else
-    meas tran wl_kill trig v(kill) val=$&half td=$&start rise=1 targ v(wl$&k) val=$&half td=$&start fall=1
+    meas tran wl_kill trig v(kill_b) val=$&half td=$&start fall=1 targ v(wl$&k) val=$&half td=$&start fall=1
     meas tran rwl_skew trig v(wl$&k) val=$&half td=$&start rise=1 targ v(rwl) val=$&half td=$&start rise=1
     let kill_worst = max(kill_worst, wl_kill)
     let skew_worst = max(skew_worst, abs(rwl_skew))
@@ -157,9 +167,10 @@ while k < 16
 end
 
 * UNSELECTED ROWS AND EXTRA PULSES
-* A row counts once if it passes vdd/2 at any time outside its own period. Every row, and the
-* replica wordline on each odd period, must rise exactly once, so a kill released too early shows
-* as a second pulse.
+* A wordline at 0.3 V already leaks a cell, so pulses are counted from there, not from VDD/2. A row
+* counts once if it passes 0.3 V at any time outside its own period. Every row, and the replica
+* wordline on each odd period, must rise exactly once, so a kill released too early shows as a
+* second pulse.
 let wrong = 0
 let extra = 0
 let n = length(time)
@@ -168,15 +179,15 @@ while k < 16
   let start = k * period_cs
   let stop = start + period_cs
   let outside = vecmax(v(wl$&k) * ((time lt start) + (time ge stop)))
-  if outside > half
+  if outside > leak
     let wrong = wrong + 1
   end
-  let above = v(wl$&k) gt half
+  let above = v(wl$&k) gt leak
   let rises = floor(mean(above[1,n-1] * (1 - above[0,n-2])) * (n-1) + 0.5)
   let extra = extra + abs(rises - 1)
   let k = k + 1
 end
-let above = v(rwl) gt half
+let above = v(rwl) gt leak
 let rises = floor(mean(above[1,n-1] * (1 - above[0,n-2])) * (n-1) + 0.5)
 let extra = extra + abs(rises - 8)
 

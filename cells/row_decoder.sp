@@ -77,7 +77,7 @@ XMrrmn rrwl_b rrsel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0
 XMrrmp rrwl_b rrsel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the row inverter
 XMrrdp rwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of the row driver
 XMrrdn rwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the row driver
-Crwl rwl vss 10f $ half of a wordline's wire (29.8 fF over sixteen columns), less the eight pass gates beyond half of a row's
+Crwl rwl vss 10f $ a third of a wordline's wire (29.8 fF over sixteen columns); the sixteen replica cells carry a row's 32 pass gates
 
 * ROW 0
 XMr0pa r0s1 pa_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three
