@@ -66,8 +66,9 @@ Cwlen wlen_b vss 5f $ enable line over sixteen rows
 
 * REPLICA ROW
 * Held on by rden, which stays high on reads until the clock falls, so the replica bitline always
-* trips and SAE always fires, even on a read whose wordline WLEN has already closed. rden_b and
-* the series pair stand for the enable line and a row's stack of three at half their strength.
+* trips and SAE always fires, even on a read whose wordline WLEN has already closed. rden_b carries
+* far less than the enable line, so the replica row leads a row by 0.05 to 0.11 ns over the corners,
+* and the read's split is set with that lead.
 XMrin rden_b rden vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 XMrip rden_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum for the pfet
 XMrrpw rrs1 rden_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ stack of two at 0.7: half the pull-up of a row's stack of three at 2

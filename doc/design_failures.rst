@@ -283,3 +283,114 @@ the fixed direction gave a larger distance at 1.2 V (16.2 sigma) than the failur
 Fix: every supply is judged by the same measure (the failure edge along the assisted failure
 direction, from a parabola through the margins at 0, 3 and 6 sigma), the search steps down by
 0.2 V until the target is bracketed, and then takes secant steps inside the bracket.
+
+Read swing set by the kill path
+-------------------------------
+
+The first replica timer left a split of 588 mV (fs_cold, 1.4 V) to 976 mV between BL and BLB at
+SAE, where 150 mV is enough. The replica bitline crossed VDD/2 about 0.09 ns after the wordline,
+but the trip inverter raised the 45 fF kill line slowly (0.21 ns after the wordline at fs_cold),
+each row's kill NMOS then fought the selected row's stack of three until WLEN fell (0.25 ns from
+KILL to the wordline's fall), and SAE followed KILL through two stages with a 0.29 ns edge. The
+replica row was also gated by wlen_b, so a replica that had not tripped when WLEN fell would have
+stopped part-way, and neither KILL nor SAE would have fired.
+
+We changed the read path as follows:
+
+- The replica row is driven from rden through its own inverter, so it stays on until the clock
+  falls and the replica always trips. A wordline already closed by WLEN only freezes the split.
+- The replica bitline is the kill. It drives the second input of the wordline enable gate, now a
+  NAND of wlen and the replica bitline, so the selected row's enable PMOS turns off and its enable
+  NMOS (1.5 um) pulls the NOR output down. The kill NMOS on every row and the 45 fF kill line are
+  gone, and nothing fights.
+- The row inverter (6 um PMOS) and the driver's NMOS (6 um) are larger. Only the selected row
+  switches, so this costs area and no line energy.
+- All sixteen replica cells are on the replica wordline. The trip inverter drives only the SAE
+  gate, and the SAE driver's PMOS is 20 um.
+
+Read timing bench, bit 15 extracted, least of the two reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Split before (mV)
+     - Split after (mV)
+     - Wordline rise to SAE (ns)
+     - SAE edge (ns)
+     - KILL to WLEN fall (ns)
+     - Read access (ns)
+   * - tt, 1.8 V
+     - not run
+     - 395
+     - 0.157
+     - 0.135
+     - 0.683
+     - 0.677
+   * - ss_cold, 1.4 V
+     - 746
+     - 469
+     - 0.455 (0.690)
+     - 0.295 (0.416)
+     - 1.030 (1.026)
+     - 1.687 (1.958)
+   * - ff_hot, 1.95 V
+     - not run
+     - 284
+     - 0.102
+     - 0.119
+     - 0.506
+     - 0.497
+   * - fs_cold, 1.4 V
+     - 587
+     - 306
+     - 0.304 (0.511)
+     - 0.204 (0.289)
+     - 1.417 (1.342)
+     - 1.258 (1.481)
+   * - sf_hot, 1.95 V
+     - not run
+     - 404
+     - 0.130
+     - 0.134
+     - 0.611
+     - 0.593
+
+Figures in parentheses are from the same bench on the first replica timer. The replica wordline
+now leads the read wordline by 0.05 to 0.11 ns (0.03 to 0.05 ns before), because rden_b carries
+far less than the enable line, and the split was set with that lead. KILL is now the replica
+bitline's fall through VDD/2, and the margin to WLEN's fall stays above 0.5 ns at every corner,
+though the design no longer depends on it. The wordline closes before SAE rises at every corner,
+so the split is frozen when it is sampled.
+
+The swing did not turn into the energy we expected. The same runs give the read energy of the
+decoder with the read timer and of the columns as follows (pJ a read):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - Decoder and timer, before
+     - Decoder and timer, after
+     - Columns, before
+     - Columns, after
+   * - ss_cold, 1.4 V
+     - 1.07
+     - 1.14
+     - 1.93
+     - 1.94
+   * - fs_cold, 1.4 V
+     - 1.13
+     - 1.16
+     - 2.03
+     - 1.89
+
+Two things hold the energy up:
+
+- After SAE the low bitline still falls by 190 to 450 mV, with the wordline already closed. This
+  is the sense amplifiers' kickback onto both floating bitlines, which the first swing-limited
+  read already showed, so the split saved at SAE is partly spent after it.
+- The replica row is held until the clock falls, so the replica bitline (about 60 fF) still swings
+  fully on every read. The wider enable line (sixteen 1.5 um NMOS and 2 um PMOS), the larger SAE
+  driver and the sixteen active replica cells add about as much as the removed kill line and kill
+  fight save.
