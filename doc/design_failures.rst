@@ -394,3 +394,13 @@ Two things hold the energy up:
   fully on every read. The wider enable line (sixteen 1.5 um NMOS and 2 um PMOS), the larger SAE
   driver and the sixteen active replica cells add about as much as the removed kill line and kill
   fight save.
+
+The ``current`` bench at tt gives 0.378 mA (sequencer 0.111, decoder with the read timer
+0.068, columns 0.199 mA), against 0.380 mA (0.111, 0.062, 0.207 mA) before, so the supply current
+stays over its limit. The ``array`` bench at fs_cold, 1.4 V, reads every pattern without error,
+with no extra wordline or SAE pulse and a least split of 308 mV. The ``decoder`` bench, which now
+counts every wordline above 0.3 V, finds no wrong row and no extra pulse at any corner.
+
+The next steps for the energy are a sense amplifier that does not pull both floating bitlines down
+after its decision, and a replica bitline that stops at the trip instead of at the clock's fall
+(for example a replica row cut by its own trip and held off until rden falls).
