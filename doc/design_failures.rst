@@ -401,6 +401,12 @@ stays over its limit. The ``array`` bench at fs_cold, 1.4 V, reads every pattern
 with no extra wordline or SAE pulse and a least split of 308 mV. The ``decoder`` bench, which now
 counts every wordline above 0.3 V, finds no wrong row and no extra pulse at any corner.
 
+The split is least at the fast corners at the low supply: the same read timing bench at ff_hot,
+1.4 V, gives 227 mV. The ``weak_read`` bench, with the pass gate and pull-down that discharge BLB
+shifted to 3.5 sigma of low read current, reads correctly with 544 mV at ss_cold and 314 mV at
+fs_cold (481 and 342 mV before the column was drawn). That bench runs on the schematic column,
+which no longer carries the bitline wiring, so its split is larger than on the drawn column.
+
 The next steps for the energy are a sense amplifier that does not pull both floating bitlines down
 after its decision, and a replica bitline that stops at the trip instead of at the clock's fall
 (for example a replica row cut by its own trip and held off until rden falls).
