@@ -12,9 +12,9 @@ XPG2 blb wl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .subckt read_timer rwl rden pre_b sae rbl vdd vss
 
 * REPLICA CELLS
-* Twelve cells on the replica wordline discharge the replica bitline twelve times as fast as a read
-* cell discharges its bitline, so the trip point above VDD/2 is reached when a real bitline has moved
-* a twelfth of that. The other four load the bitline as unselected cells do.
+* All sixteen cells are on the replica wordline and discharge the replica bitline about sixteen
+* times as fast as a read cell discharges its bitline. The replica bitline also carries the enable
+* gate's kill input in the decoder, which twelve cells drove too slowly.
 Xrc0 rbl rblb rwl vdd vss replica_cell
 Xrc1 rbl rblb rwl vdd vss replica_cell
 Xrc2 rbl rblb rwl vdd vss replica_cell
