@@ -14,7 +14,7 @@ XPG2 blb wl vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * REPLICA CELLS
 * All sixteen cells are on the replica wordline and discharge the replica bitline about sixteen
 * times as fast as a read cell discharges its bitline. The replica bitline also carries the enable
-* gate's kill input in the decoder, which twelve cells drove too slowly.
+* gate's kill input in the decoder (about 25 fF of gate), so all sixteen are used.
 Xrc0 rbl rblb rwl vdd vss replica_cell
 Xrc1 rbl rblb rwl vdd vss replica_cell
 Xrc2 rbl rblb rwl vdd vss replica_cell
