@@ -37,6 +37,11 @@ module sequencer (
     sky130_fd_sc_hd__dlygate4sd3_1 u_dly3 (.A(g2), .X(g3));
     sky130_fd_sc_hd__inv_1         u_g3n  (.A(g3), .Y(g3_n));
 
+    // WE rises from a late copy of gclk_w, so that every dl bit has settled at the far write driver
+    // first. Led by WE, each driver briefly pulls the bitline of the old data.
+    logic gclk_w_late;
+    sky130_fd_sc_hd__dlygate4sd1_1 u_dly_we (.A(gclk_w), .X(gclk_w_late));
+
     // Registers of the access: mode and address on every access, data on writes only.
     logic       wr_q, bo_q;
     logic [3:0] al_q;
@@ -60,7 +65,7 @@ module sequencer (
 
     // One inverting gate for each control, with D one delay cell and F the fall of clk:
     //   pre_b  clk rise to F+3D                  (ga | g3) & rst_n
-    //   we     clk rise to F+2D, writes          gclk_w & rst_n | g2 & wr_q
+    //   we     clk rise to F+2D, writes          gclk_w_late & rst_n | g2 & wr_q
     //   wlen   D to F on writes, D to 3D on reads ga & g1 & (wr_q | !g3)
     //   rden   D to F, reads                     ga & g1 & !wr_q
     //   boost  3D to F+D, assisted writes        g1 & g3 & bo_q
@@ -70,7 +75,7 @@ module sequencer (
     // before rden releases the kill at F.
     logic pre_n, we_n, wlen_n, rden_n, boost_n;
     sky130_fd_sc_hd__o21ai_2  u_pre   (.A1(ga), .A2(g3), .B1(rst_n), .Y(pre_n));
-    sky130_fd_sc_hd__a22oi_2  u_we    (.A1(g2), .A2(wr_q), .B1(gclk_w), .B2(rst_n), .Y(we_n));
+    sky130_fd_sc_hd__a22oi_2  u_we    (.A1(g2), .A2(wr_q), .B1(gclk_w_late), .B2(rst_n), .Y(we_n));
     sky130_fd_sc_hd__o211ai_2 u_wlen  (.A1(wr_q), .A2(g3_n), .B1(g1), .C1(ga), .Y(wlen_n));
     sky130_fd_sc_hd__nand3b_2 u_rden  (.A_N(wr_q), .B(g1), .C(ga), .Y(rden_n));
     sky130_fd_sc_hd__nand3_2  u_boost (.A(bo_q), .B(g3), .C(g1), .Y(boost_n));

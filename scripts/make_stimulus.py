@@ -44,7 +44,8 @@ def access_accesses():
 
 
 def boost_accesses():
-    return [Access(20.0, True, 15, 0xFFFF), Access(20.0, True, 15, 0x0000), Access(20.0, True, 15, 0xFFFF)]
+    assisted = [Access(20.0, True, 15, 0xFFFF), Access(20.0, True, 15, 0x0000), Access(20.0, True, 15, 0xFFFF)]
+    return assisted + [Access(20.0, True, 15, 0x0000, assist=False), Access(20.0, True, 15, 0xFFFF, assist=False)]
 
 
 def model_accesses():
