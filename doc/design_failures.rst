@@ -283,3 +283,105 @@ the fixed direction gave a larger distance at 1.2 V (16.2 sigma) than the failur
 Fix: every supply is judged by the same measure (the failure edge along the assisted failure
 direction, from a parabola through the margins at 0, 3 and 6 sigma), the search steps down by
 0.2 V until the target is bracketed, and then takes secant steps inside the bracket.
+
+Sequencer: WE ahead of the data at bit 15
+-----------------------------------------
+
+WE and DL leave the same clock edge, WE through the write clock gate and DL through its
+registers. The ``boost`` bench now prints the time from DIN of bit 15 crossing VDD/2 to WE
+crossing VDD/2 (``din_to_we_ns``) on every write that changes the data. With WE set by the write
+clock gate itself, WE led the data at every run:
+
+========== ============ ============
+Supply     tt           ss_cold
+========== ============ ============
+1.4 V      -0.025 ns    -0.124 ns
+1.95 V     -0.009 ns    -0.034 ns
+========== ============ ============
+
+Fix: WE's gate takes the write clock through a kit dlygate4sd1_1. WE then rises 0.61 ns after
+CLK at tt (0.56 ns before) and 1.88 ns at ss_cold, still 0.36 ns and 0.29 ns ahead of WLEN at the
+sequencer's pins. DIN now leads WE by 0.069 ns (ff_hot, 1.95 V) to 0.216 ns (ss_cold, 1.4 V) at
+every corner and supply, held by the project row data_before_write_enable. WE falls at two delay
+cells after CLK falls, as before.
+
+The fix saves no current. The ``current`` bench at tt gave 0.3803 mA before (sequencer 0.1110,
+decoder with the read timer 0.0623, columns 0.2070) and 0.3804 mA after (0.1116, 0.0622, 0.2066).
+The old data's bitline moved little in the few tens of picoseconds that WE led at tt, and the
+delay cell costs about what the columns saved.
+
+Sequencer: where its supply goes
+--------------------------------
+
+A scratch copy of the ``sequencer`` bench gave every cell of the synthesised netlist its own
+supply source (tt, 1.8 V, 100 MHz, the bench's own loads). Energy a period, in fJ, with each line
+driver's figure including the load it charges:
+
+================================================ ================ ======
+Cells                                            Assisted write   Read
+================================================ ================ ======
+Data registers (16 dfrtp_1, 11 fF each on DL)    718              75
+WE driver (158 fF)                               541              0
+BOOST driver (114 fF)                            399              0
+Control gates (their load is mostly the          370              299
+clkinv_8 inputs, 20 fF each)
+PRE_B driver (67 fF)                             243              243
+Delay chain (3 dlygate4sd3_1)                    185              179
+Write and access clock gates                     181              78
+WLEN driver (40 fF)                              155              153
+Mode and address registers, AL buffers           361              366
+RDEN driver, input gates                         -4               90
+Total                                            3148             1483
+================================================ ================ ======
+
+The loads of the control lines and DL are about 1.9 pJ of the 4.6 pJ of a write and a read. The
+largest item that is not a load is the data registers: a dfrtp_1 takes about 20 fJ a write
+without a data change and about 38 fJ more when its output toggles, and the ``current`` stimulus
+toggles all sixteen bits on every write. No cut of the sequencer's energy was made in this
+attempt. The candidates are cheaper data registers that still reset, smaller inputs on the
+control line drivers without slower edges at ss_cold, and a shorter delay chain.
+
+Kick release at the far column
+------------------------------
+
+The ``sequencer`` bench compares BOOST with WLEN at the sequencer's pins, while the hazard is the
+kick plate of bit 15 returning to VDD while the wordline at bit 15 is still on. The ``boost``
+bench now prints the time from WL15 below 10% of VDD to the plate of bit 15 above 10% of VDD
+(``boost_release_ns``), least over the assisted writes, and the project row boost_release holds
+it at 0.1 ns or more. The extracted column gives 0.52 ns (ff_hot, 1.95 V) to 1.47 ns (sf_hot,
+1.4 V), so the sequencer's timing needed no change for it.
+
+Device voltages during writes
+-----------------------------
+
+The ``boost`` bench now writes a 0 and a 1 with ASSIST low after its three assisted writes, and
+prints the largest gate-source, gate-drain and forward body-source voltage over the devices of
+the extracted column, taking the electrical source (the lower diffusion of an NMOS, the higher of
+a PMOS), over each write from WE's rise to the next. Figures in V:
+
+============ ======= ========== =========== ========== ========= =========== ========= ===========
+Corner       Supply  Release    DIN to WE   Assisted                         Unassisted
+------------ ------- ---------- ----------- -------------------------------- -----------------------------------
+\            \       ns         ns          Vgs        Vgd       Vbs         Vgs       Vbs
+============ ======= ========== =========== ========== ========= =========== ========= ===========
+tt           1.4     1.40       0.148       1.67       1.63      0.28        1.49      0.09
+tt           1.95    0.62       0.084       2.34       2.28      0.41        2.03      0.08
+ss_cold      1.4     1.44       0.216       1.72       1.71      0.32        1.54      0.14
+ss_cold      1.95    0.59       0.087       2.29       2.24      0.37        2.05      0.10
+ff_hot       1.4     0.98       0.120       1.70       1.65      0.31        1.46      0.06
+ff_hot       1.95    0.52       0.069       2.38       2.30      0.45        2.04      0.09
+fs_cold      1.4     1.35       0.142       1.69       1.69      0.29        1.49      0.09
+fs_cold      1.95    0.56       0.082       2.30       2.24      0.37        2.03      0.08
+sf_hot       1.4     1.47       0.140       1.70       1.65      0.31        1.46      0.06
+sf_hot       1.95    0.68       0.074       2.38       2.30      0.45        2.04      0.09
+============ ======= ========== =========== ========== ========= =========== ========= ===========
+
+The largest assisted Vgs is the write driver's pull-down on the kicked bitline (gate at VDD,
+source on NBL), and the largest forward body-source voltage is the NBL clamp, because NBL goes
+below the bitline (-0.45 V at ff_hot, 1.95 V, with the bitline at -0.347 V).
+
+Unassisted writes do not stay inside the supply either. At ss_cold, 1.95 V the inverted data node
+of the write driver (dinb) reached 2.13 V with the old timing and 2.05 V with the new: WE rises
+while dinb is held high by a minimum PMOS, and the extracted column couples 1.9 fF of WE into
+dinb. The kick plate also rises about 0.09 V above VDD. These small overshoots come from the
+column's wiring and were left as they are.
