@@ -314,7 +314,7 @@ Sequencer: where its supply goes
 --------------------------------
 
 A scratch copy of the ``sequencer`` bench gave every cell of the synthesised netlist its own
-supply source (tt, 1.8 V, 100 MHz, the bench's own loads). Energy a period, in fJ, with each line
+supply source (tt, 1.8 V, 100 MHz, the bench's own loads, before the WE fix below). Energy a period, in fJ, with each line
 driver's figure including the load it charges:
 
 ================================================ ================ ======
@@ -357,24 +357,21 @@ Device voltages during writes
 The ``boost`` bench now writes a 0 and a 1 with ASSIST low after its three assisted writes, and
 prints the largest gate-source, gate-drain and forward body-source voltage over the devices of
 the extracted column, taking the electrical source (the lower diffusion of an NMOS, the higher of
-a PMOS), over each write from WE's rise to the next. Figures in V:
+a PMOS), over each write from WE's rise to the next. Voltages are in V:
 
-============ ======= ========== =========== ========== ========= =========== ========= ===========
-Corner       Supply  Release    DIN to WE   Assisted                         Unassisted
------------- ------- ---------- ----------- -------------------------------- -----------------------------------
-\            \       ns         ns          Vgs        Vgd       Vbs         Vgs       Vbs
-============ ======= ========== =========== ========== ========= =========== ========= ===========
-tt           1.4     1.40       0.148       1.67       1.63      0.28        1.49      0.09
-tt           1.95    0.62       0.084       2.34       2.28      0.41        2.03      0.08
-ss_cold      1.4     1.44       0.216       1.72       1.71      0.32        1.54      0.14
-ss_cold      1.95    0.59       0.087       2.29       2.24      0.37        2.05      0.10
-ff_hot       1.4     0.98       0.120       1.70       1.65      0.31        1.46      0.06
-ff_hot       1.95    0.52       0.069       2.38       2.30      0.45        2.04      0.09
-fs_cold      1.4     1.35       0.142       1.69       1.69      0.29        1.49      0.09
-fs_cold      1.95    0.56       0.082       2.30       2.24      0.37        2.03      0.08
-sf_hot       1.4     1.47       0.140       1.70       1.65      0.31        1.46      0.06
-sf_hot       1.95    0.68       0.074       2.38       2.30      0.45        2.04      0.09
-============ ======= ========== =========== ========== ========= =========== ========= ===========
+.. csv-table::
+   :header: "Corner", "Supply (V)", "Release (ns)", "DIN to WE (ns)", "Assisted Vgs", "Assisted Vgd", "Assisted Vbs", "Unassisted Vgs", "Unassisted Vbs"
+
+   tt, 1.4, 1.40, 0.148, 1.67, 1.63, 0.28, 1.49, 0.09
+   tt, 1.95, 0.62, 0.084, 2.34, 2.28, 0.41, 2.03, 0.08
+   ss_cold, 1.4, 1.44, 0.216, 1.72, 1.71, 0.32, 1.54, 0.14
+   ss_cold, 1.95, 0.59, 0.087, 2.29, 2.24, 0.37, 2.05, 0.10
+   ff_hot, 1.4, 0.98, 0.120, 1.70, 1.65, 0.31, 1.46, 0.06
+   ff_hot, 1.95, 0.52, 0.069, 2.38, 2.30, 0.45, 2.04, 0.09
+   fs_cold, 1.4, 1.35, 0.142, 1.69, 1.69, 0.29, 1.49, 0.09
+   fs_cold, 1.95, 0.56, 0.082, 2.30, 2.24, 0.37, 2.03, 0.08
+   sf_hot, 1.4, 1.47, 0.140, 1.70, 1.65, 0.31, 1.46, 0.06
+   sf_hot, 1.95, 0.68, 0.074, 2.38, 2.30, 0.45, 2.04, 0.09
 
 The largest assisted Vgs is the write driver's pull-down on the kicked bitline (gate at VDD,
 source on NBL), and the largest forward body-source voltage is the NBL clamp, because NBL goes
