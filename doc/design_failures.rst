@@ -314,8 +314,8 @@ Sequencer: where its supply goes
 --------------------------------
 
 A scratch copy of the ``sequencer`` bench gave every cell of the synthesised netlist its own
-supply source (tt, 1.8 V, 100 MHz, the bench's own loads, before the WE fix below). Energy a period, in fJ, with each line
-driver's figure including the load it charges:
+supply source (tt, 1.8 V, 100 MHz, the bench's own loads, before the WE fix). Energy a period,
+in fJ, with each line driver's figure including the load it charges:
 
 ================================================ ================ ======
 Cells                                            Assisted write   Read
