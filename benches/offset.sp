@@ -1,5 +1,6 @@
 sense amplifier input offset on the column, bitlines floating during the decision
 .include ../cells/column.sp
+.include ../cells/column_wires.sp
 
 .param vdd=1.8
 .param vcm={vdd-0.05}
@@ -33,8 +34,42 @@ XTGN_BLB blb_source pass blb 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XTGP_BLB blb_source pass_b blb vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SENSE ENABLE
-VSAE sae_source 0 PWL(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0)
-XSAEBUF sae_source 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2
+* SAE is driven as in the read timer: kill and rden into its series stack, and sae_b into the
+* 14/4 driver, which also carries fifteen other columns' sense amplifiers and SAE wiring. The
+* decision then sees the macro's SAE edge (about 0.56 ns at ss_cold) rather than a gate's. These
+* six devices must follow the sense enable stage of the read timer.
+VKILL kill_source 0 PWL(0 0 3.9n 0 3.95n {vdd} 7n {vdd} 7.05n 0 10.9n 0 10.95n {vdd} 14n {vdd} 14.05n 0)
+VRDEN rden_source 0 PWL(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0)
+XKILLBUF kill_source 0 0 vbench vbench kill sky130_fd_sc_hd__buf_2
+XRDENBUF rden_source 0 0 vbench vbench rden sky130_fd_sc_hd__buf_2
+XSN1 sae_b kill sae_s 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSN2 sae_s rden 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSP1 sae_b kill vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 sae_b rden vbench vbench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDP sae sae_b vbench vbench sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDN sae sae_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OTHER COLUMNS ON SAE
+* Each of the fifteen other columns puts its tail gate (1.0/0.15) and four reset gates (0.42/0.15)
+* on SAE, lumped here in two devices that must follow the sense amplifier's sizes. Fifteen copies
+* of the sense amplifier would load SAE alike but take five times as long to simulate.
+XSAELOADN 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XSAELOADP vbench sae vbench vbench sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
+XW1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
 
 * CELL STATE
 * Every cell is written to 0 through the column's own write driver before the transmission gates
@@ -131,8 +166,13 @@ meas tran sae_up when v(sae)=$&half rise=2
 meas tran q_up when v(q)=$&half rise=1 td=11n
 meas tran bl_before find v(bl) at=10.9n
 meas tran bl_lowest min v(bl) from=11n to=13n
+let low_edge = v(vdd)[0] * 0.1
+let high_edge = v(vdd)[0] * 0.9
+meas tran sae_edge trig v(sae) val=$&low_edge rise=2 targ v(sae) val=$&high_edge rise=2
 let decision = q_up - sae_up
 let kickback_mv = (bl_before - bl_lowest) * 1000
+let sae_edge_ns = sae_edge * 1e9
+print sae_edge_ns
 destroy all
 
 alterparam trial = -0.1
