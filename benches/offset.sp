@@ -50,10 +50,10 @@ XDP sae sae_b vbench vbench sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 
 XDN sae sae_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OTHER COLUMNS ON SAE
-* Each of the fifteen other columns puts its tail gate (1.0/0.15) and four reset gates (0.42/0.15)
+* Each of the fifteen other columns puts its tail gate (1.5/0.15) and four reset gates (0.42/0.15)
 * on SAE, lumped here in two devices that must follow the sense amplifier's sizes. Fifteen copies
 * of the sense amplifier would load SAE alike but take five times as long to simulate.
-XSAELOADN 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XSAELOADN 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XSAELOADP vbench sae vbench vbench sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
 XW1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
 XW2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires

@@ -1,22 +1,20 @@
 .subckt sense_amp bl blb sae q vdd vss
 
 * CLOCKED TAIL
-* 1.0/0.15: a lower tail current raises the input pair's gm/ID, which cuts the latch pair's share
-* of the offset, at about 0.1 ns of decision time at ss_cold
-XTAIL tail sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.5/0.15: sets the input pair near gm/ID 5.5 at tt, trading latch offset against ss_cold speed
+XTAIL tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * INPUT PAIR
-* Each side is two 1.75/0.3 halves, so the pair can be drawn as a common-centroid quad and every
-* half draws its own mismatch. 1.05 um2 of gate per side gives 6.8 mV of pair offset, and the
-* quad's channel charge sets both its read energy and the kickback on the floating bitlines.
-XIN1A set_drain bl tail vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XIN1B set_drain bl tail vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XIN2A reset_drain blb tail vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XIN2B reset_drain blb tail vss sky130_fd_pr__nfet_01v8 w=1.75 l=0.3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+* Each side is two 2.5/0.3 halves, so the pair can be drawn as a common-centroid quad and every
+* half draws its own mismatch. 1.5 um2 of gate per side gives 5.3 mV of pair offset.
+XIN1A set_drain bl tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN1B set_drain bl tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN2A reset_drain blb tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN2B reset_drain blb tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * CROSS-COUPLED NMOS
-* 4/0.15: with the drawn wiring this pair reaches the input at about 0.43 of its threshold
-* mismatch, and a longer channel raises that ratio faster than it lowers the mismatch
+* 4/0.15: this pair reaches the input at about 0.67 of its threshold mismatch, and a longer
+* channel raises that ratio faster than it lowers the mismatch
 XLN1 set_b reset_b set_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLN2 reset_b set_b reset_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -283,3 +283,66 @@ the fixed direction gave a larger distance at 1.2 V (16.2 sigma) than the failur
 Fix: every supply is judged by the same measure (the failure edge along the assisted failure
 direction, from a parabola through the margins at 0, 3 and 6 sigma), the search steps down by
 0.2 V until the target is bracketed, and then takes secant steps inside the bracket.
+
+Smaller sense amplifier input quad raised the offset
+----------------------------------------------------
+
+The sense amplifier takes about 150 fJ a read, and after the decision its input quad pulls the
+high floating bitline down, so the precharge restores both bitlines on every read. We tried
+input halves of 1.75/0.3 (1.05 um2 of gate a side, was 1.5 um2) and a 1.0/0.15 tail (was 1.5),
+with the rest of the sense amplifier and the drawn quad, dummies and mirror-image halves kept.
+
+The sizes were chosen from the threshold sensitivities of each device, found by bisection on
+the sense amplifier schematic with the drawn wiring of the latch nodes added as lumped
+capacitors. That estimate gave 6.8 mV for the old sizes and 8.2 mV for the new ones. It showed
+that the cross-coupled NMOS pair contributes about as much as the input pair, at about 0.43 of
+its threshold mismatch, and that the latch wiring (6.3 fF on set_drain, 7.7 fF on set_b) takes
+about 70 of the 264 fJ that the schematic estimate gives a decision at tt.
+
+The offset bench was first changed so that SAE comes from the read timer's sense enable stage
+(the series stack and the 14/4 driver) with fifteen other columns' SAE gates and wiring on it.
+SAE then rises in 0.17 ns (10-90%, tt). All figures below are from the ``offset`` bench at tt,
+1.8 V, 40 samples, on the extracted column. The first row is the earlier sign-off run, and the
+second ran with the fifteen other tails lumped at the new 1.0 um, which makes SAE about 4%
+lighter than the committed bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design and SAE drive
+     - Sigma
+     - Mean
+     - Kickback on BL
+     - Decision
+   * - 2.5/0.3 halves, buf_2 on SAE
+     - 6.12 mV
+     - -1.65 mV
+     -
+     -
+   * - 2.5/0.3 halves, read timer drive
+     - 7.91 mV
+     - -0.96 mV
+     - 415 mV
+     - 0.52 to 0.56 ns
+   * - 1.75/0.3 halves and 1.0 tail, read timer drive
+     - 10.8 mV
+     - 0.44 mV
+     - 336 mV
+     - 0.57 to 0.62 ns
+
+The smaller quad cut the kickback by a fifth, but the sigma went past 9 mV, so the sizes were
+withdrawn. Over the 21 samples that both runs shared the sigma rose from 8.1 to 11.2 mV, with a
+correlation of only 0.41 between the two designs' offsets, much more than the pair's own 5.3 to
+6.8 mV explains. The estimate's bitlines carried no drawn coupling to the drains (0.75 fF from
+BL to set_drain and 0.2 fF to the tail in the extraction). We think that the drain that falls
+first pulls its own floating gate down through that coupling and the gate overlap, which lowers
+the gain of the input pair ahead of the latch, and that a smaller pair loses more of it. This
+was not tested separately.
+
+With the read timer's drive the present sense amplifier already gives 7.91 mV, so the offset
+has less room than the 6.12 mV figure suggested. A smaller quad needs the bitline to drain
+coupling cut in the drawing first (more space between the gate and its drain contacts, and the
+drain tracks kept off the bitline risers), and a new estimate that includes it.
+
+Fix: none yet. The sense amplifier and the drawn column stay as they were, and the offset bench
+keeps the read timer's drive. The supply current stays over its limit.

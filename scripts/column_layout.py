@@ -51,11 +51,11 @@ WRITE_DRIVER = {
 MIM_CB = (2.93, 2.93)  # plate (capm) over nbl (metal 3)
 MIM_CG = (2.6, 2.6)  # nbl (capm) over vss (metal 3)
 SENSE_AMP = {
-    "TAIL": ("n", "tail", "sae", "vss", 1.0, 0.15, 1),
-    "IN1A": ("n", "set_drain", "bl", "tail", 1.75, 0.3, 1),
-    "IN1B": ("n", "set_drain", "bl", "tail", 1.75, 0.3, 1),
-    "IN2A": ("n", "reset_drain", "blb", "tail", 1.75, 0.3, 1),
-    "IN2B": ("n", "reset_drain", "blb", "tail", 1.75, 0.3, 1),
+    "TAIL": ("n", "tail", "sae", "vss", 1.5, 0.15, 1),
+    "IN1A": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
+    "IN1B": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
+    "IN2A": ("n", "reset_drain", "blb", "tail", 2.5, 0.3, 1),
+    "IN2B": ("n", "reset_drain", "blb", "tail", 2.5, 0.3, 1),
     "LN1": ("n", "set_b", "reset_b", "set_drain", 4.0, 0.15, 2),
     "LN2": ("n", "reset_b", "set_b", "reset_drain", 4.0, 0.15, 2),
     "LP1": ("p", "set_b", "reset_b", "vdd", 1.0, 0.15, 1),
@@ -75,7 +75,7 @@ SENSE_AMP = {
     "QP": ("p", "q", "hold_b", "vdd", 2.0, 0.15, 1),
     "QN": ("n", "q", "hold_b", "vss", 0.84, 0.15, 1),
 }
-DUMMY = ("n", "vss", "vss", "vss", 1.75, 0.3, 1)  # input quad end dummy
+DUMMY = ("n", "vss", "vss", "vss", 2.5, 0.3, 1)  # input quad end dummy
 
 # LAYERS
 LAYERS = {
