@@ -35,9 +35,9 @@ XTGP_BLB blb_source pass_b blb vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 
 * SENSE ENABLE
 * SAE is driven as in the read timer: kill and rden into its series stack, and sae_b into the
-* 14/4 driver, which also carries fifteen other columns' sense amplifiers and SAE wiring. The
-* decision then sees the macro's SAE edge (about 0.56 ns at ss_cold) rather than a gate's. These
-* six devices must follow the sense enable stage of the read timer.
+* 14/4 driver, which also carries fifteen other columns' sense amplifiers and SAE wiring, so the
+* decision sees the macro's SAE edge rather than a gate's. These six devices must follow the
+* sense enable stage of the read timer.
 VKILL kill_source 0 PWL(0 0 3.9n 0 3.95n {vdd} 7n {vdd} 7.05n 0 10.9n 0 10.95n {vdd} 14n {vdd} 14.05n 0)
 VRDEN rden_source 0 PWL(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0)
 XKILLBUF kill_source 0 0 vbench vbench kill sky130_fd_sc_hd__buf_2
