@@ -301,10 +301,8 @@ about 70 of the 264 fJ that the schematic estimate gives a decision at tt.
 
 The offset bench was first changed so that SAE comes from the read timer's sense enable stage
 (the series stack and the 14/4 driver) with fifteen other columns' SAE gates and wiring on it.
-SAE then rises in 0.17 ns (10-90%, tt). All figures below are from the ``offset`` bench at tt,
-1.8 V, 40 samples, on the extracted column. The first row is the earlier sign-off run, and the
-second ran with the fifteen other tails lumped at the new 1.0 um, which makes SAE about 4%
-lighter than the committed bench.
+SAE then rises in 0.18 ns (10-90%, tt). All figures below are from the ``offset`` bench at tt,
+1.8 V, 40 samples, on the extracted column. The first row is the earlier sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +318,8 @@ lighter than the committed bench.
      -
      -
    * - 2.5/0.3 halves, read timer drive
-     - 7.91 mV
-     - -0.96 mV
+     - 7.90 mV
+     - -0.95 mV
      - 415 mV
      - 0.52 to 0.56 ns
    * - 1.75/0.3 halves and 1.0 tail, read timer drive
@@ -331,7 +329,8 @@ lighter than the committed bench.
      - 0.57 to 0.62 ns
 
 The smaller quad cut the kickback by a fifth, but the sigma went past 9 mV, so the sizes were
-withdrawn. Over the 21 samples that both runs shared the sigma rose from 8.1 to 11.2 mV, with a
+withdrawn. Over the first 21 samples of two runs with the same SAE load (the other tails lumped
+at 1.0 um in both) the sigma rose from 8.1 to 11.2 mV, with a
 correlation of only 0.41 between the two designs' offsets, much more than the pair's own 5.3 to
 6.8 mV explains. The estimate's bitlines carried no drawn coupling to the drains (0.75 fF from
 BL to set_drain and 0.2 fF to the tail in the extraction). We think that the drain that falls
@@ -339,7 +338,7 @@ first pulls its own floating gate down through that coupling and the gate overla
 the gain of the input pair ahead of the latch, and that a smaller pair loses more of it. This
 was not tested separately.
 
-With the read timer's drive the present sense amplifier already gives 7.91 mV, so the offset
+With the read timer's drive the present sense amplifier already gives 7.90 mV, so the offset
 has less room than the 6.12 mV figure suggested. A smaller quad needs the bitline to drain
 coupling cut in the drawing first (more space between the gate and its drain contacts, and the
 drain tracks kept off the bitline risers), and a new estimate that includes it.
