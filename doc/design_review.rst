@@ -202,5 +202,77 @@ error model, waits for the model. No limit was eased.
        check ran at 0.94 to 1.05 V with mc_is_ratio 0.948 to 1.017, and the failure point lies
        8.7 to 13.3 sigma out with assist and 4.1 to 7.0 sigma without, at 1.4 V.
 
+Review of the built macro
+-------------------------
+
+Once every part of the specification was built, the macro was reviewed again by reading its
+netlists, layout, benches, error model and datasheet and by runs of decks the project does not
+hold. Cases 23 to 26 and the smaller points that follow come from the circuits and benches, and
+cases 27 to 30, on the error model, from the same review. Rows 27 to 30 wait for the model's next
+revision. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 23
+     - During a kick at 1.95 V the selected pass gates, the bitline PMOS and the sense
+       amplifier's input quad see about 2.3 V, above the 1.95 V to which the kit documents its
+       1.8 V devices, and the datasheet did not say so.
+     - Degrades margin (reliability not evaluated)
+     - The boost bench prints the largest gate-source, gate-drain and forward body-source
+       voltage over the column's devices, for assisted and unassisted writes, and the datasheet
+       gives them.
+     - ``boost`` at every corner at 1.4 and 1.95 V, printed, no row. Run: assisted up to
+       2.38 V gate-source (the write pull-down with its source on NBL) and 0.45 V forward
+       body-source (the NBL clamp) at 1.95 V; unassisted up to 2.05 V, because the extracted
+       column couples WE into the write driver's inverted data node.
+   * - 24
+     - DIN and Q are drawn as full-pitch tracks, so two columns side by side short them.
+     - Blocks the macro's layout
+     - DIN and Q end inside the column and leave on their own vertical tracks.
+     - Not built yet: it belongs to the drawing of the whole macro (pending).
+   * - 25
+     - SAE fired only if the replica tripped before WLEN fell, because the replica row was
+       gated by WLEN; nothing held the 1.0 to 1.3 ns margin.
+     - Minor, risks patterns_1v4
+     - The replica row is held on by RDEN until CLK falls, and the replica bitline itself ends
+       the read at the wordline enable.
+     - Project row sae_pulses (``array`` at every corner at 1.4 V), and ``read_timing`` printing
+       the time from the replica's trip to the fall of WLEN: 0.51 ns (ff_hot) to 1.42 ns
+       (fs_cold), run once at every corner.
+   * - 26
+     - 100 MHz at 1.8 V was claimed from a current bench that did not check data, and the
+       restore figure came from an ideal -0.40 V source and an ideal bitline.
+     - Risks a datasheet figure
+     - The current bench checks every read. The array pattern runs at 100 MHz and 1.8 V at
+       ss_cold and fs_cold. The restore bench runs on the extracted column, kicked by its own
+       write driver, with the real sequencer on PRE_B and the other columns' loads.
+     - Project rows current_reads, patterns_100mhz and precharge_restore (``restore`` at every
+       corner).
+
+Smaller points of the same review:
+
+- The BOOST release was checked only at the sequencer's pins. The ``boost`` bench now prints the
+  time from WL15 falling below 10% of VDD at bit 15 to the kick plate's rise, held by the project
+  row boost_release (at least 0.1 ns, every corner at 1.4 and 1.95 V). Run: 0.52 to 1.47 ns.
+- DL and WE left the same clock edge. WE now rises from a delayed copy of the write clock, so DIN
+  settles at bit 15 first, held by the project row data_before_write_enable (at least 0 ns).
+  Run: 0.069 to 0.216 ns ahead. The current it saves is smaller than the delay cell's own.
+- Cg's plate and the kick risers lie over BL only (about 0.8 fF between BL and BLB). Not built
+  yet: it belongs to the redrawn column (pending).
+- The offset bench drove SAE with a 0.1 ns edge. SAE now comes from the read timer itself, whose
+  replica bitline trips and fires its own driver into the load of sixteen columns.
+- The decoder and array benches counted wordline pulses only above VDD/2. Both now count any
+  wordline above 0.3 V.
+- The junction-current budget (1 uA per column at 85 C) had no bench. The ``disturb`` bench now
+  prints the forward current of the n+ junctions on the kicked bitline and NBL at the deepest
+  kick. Run: 0.040 uA at ff_hot.
+
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up
 row applies.
