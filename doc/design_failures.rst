@@ -63,7 +63,7 @@ the plan's 2.8 pJ and 0.7 pJ. Two items that the plan assumed do not hold at tt:
 - Each sense amplifier takes about 150 fJ a read, most of it the channel charge of the input quad
   whose area the 12 mV offset limit sets, against 25 fJ in the budget.
 
-Four attempts were run, each with the ``current`` bench at tt:
+Five attempts were run, each with the ``current`` bench at tt:
 
 1. Line drivers sized for the real loads and no DL buffers: 0.320 mA to 0.3036 mA. Kept.
 2. Input halves of the sense amplifier cut from 2.5/0.3 to 2.0/0.3, and clkinv_4 on WE and
@@ -82,9 +82,25 @@ Four attempts were run, each with the ``current`` bench at tt:
    drawn wiring added about 70 uA, mostly on WE, BOOST, SAE and the data lines, and the timer
    costs about as much as the shorter read saves.
 
-The row stays on the pending list with its figure. The next steps are one control track a
-column in the layout, and a sense amplifier whose kickback does not pull both floating bitlines
-down after the decision.
+5. Worked from an energy ledger (doc/energy_ledger.rst), largest items first, each change
+   measured with the ``current`` bench at tt, which is judged with ASSIST high and now also prints
+   the figure with ASSIST low. Before: 0.382 mA (0.317 mA with ASSIST low). The read path was
+   retimed (see Read swing set by the kill path): the read bitlines now cost 1.0 pJ a read against
+   1.4 pJ, but the larger enable gate and SAE driver and the fully swinging replica bitline spend
+   it back in the decoder and read timer (0.062 to 0.068 mA). A smaller input quad and tail in the
+   sense amplifier cut its kickback by a fifth but raised the offset sigma to 10.8 mV with the
+   macro's SAE edge, so it was withdrawn (see Smaller sense amplifier input quad raised the
+   offset). WE now rises after DL has settled, which saves less in the columns than its delay cell
+   costs. After: 0.380 mA (sequencer 0.113, decoder and read timer 0.068, columns 0.198), and
+   0.317 mA with ASSIST low.
+
+The row stays on the pending list with its figure. The ledger shows why: a write costs 7.5 pJ and
+a read 6.2 pJ against 5.4 pJ an access, and no single item is as large as the gap. The kick costs
+about 1.3 pJ a write, the sixteen sense amplifiers about 2.9 pJ a read with an input quad that the
+offset holds, and the sequencer's cells about 1.4 pJ a write beyond the lines they drive. The
+largest cuts left are a sense amplifier drawn with less coupling from each bitline to its drain,
+so that a smaller quad keeps its offset, a replica row that its own trip turns off, and cheaper
+data registers.
 
 SAE edge slower than planned at ss_cold
 ---------------------------------------

@@ -43,8 +43,28 @@ be tied to one voltage, because no other arrangement has been simulated.
 In the macro and column benches the inputs are driven by kit buffers (sky130_fd_sc_hd__buf_2), they change a
 quarter of the period before the rising edge of CLK, and each Q drives one kit inverter and 10 fF.
 Shorter setup and hold times have not been characterised. The patterns are written and read at
-50 MHz at every corner. At 100 MHz only the supply current has been run (tt, 1.8 V), and that
-bench does not check the data.
+50 MHz at every corner. At 100 MHz and 1.8 V both patterns are written and read over the whole
+array at ss_cold and fs_cold (their supply raised to 1.8 V, project row patterns_100mhz), and the
+supply current bench checks every read it makes at tt. 100 MHz has not been run below 1.8 V.
+
+## Device voltages during writes
+
+The kick puts VDD plus its depth across some devices of the column, above the 1.95 V to which
+the kit documents its 1.8 V devices. The ``boost`` bench prints the largest voltages over every
+device of the extracted column, from WE's rise to the next write, at every corner:
+
+| Supply | Assisted Vgs | Assisted Vgd | Assisted forward Vbs | Unassisted Vgs | Unassisted forward Vbs |
+|---|---|---|---|---|---|
+| 1.4 V | 1.67 to 1.72 V | 1.63 to 1.71 V | 0.28 to 0.32 V | 1.46 to 1.54 V | 0.06 to 0.14 V |
+| 1.95 V | 2.29 to 2.38 V | 2.24 to 2.30 V | 0.37 to 0.45 V | 2.03 to 2.05 V | 0.08 to 0.10 V |
+
+The largest assisted gate-source voltage is the write driver's pull-down on the kicked bitline
+(gate at VDD, source on NBL), and the largest forward body-source voltage is the NBL clamp, since
+NBL goes 0.1 V below the bitline. With ASSIST low the largest voltage is about 0.1 V above the
+supply, from WE coupling into the write driver's inverted data node, so ASSIST low keeps every
+device inside 1.95 V for supplies up to about 1.85 V, and not at 1.95 V. Reliability under these
+voltages has not been evaluated. The forward current of the junctions on the kicked bitline and
+NBL is 0.040 uA per column at ff_hot (``disturb`` bench, at the deepest kick).
 
 ## Operation
 
@@ -59,9 +79,10 @@ already flipped before the kick, so the kick acts on the slow cells of the tail.
 closes after CLK falls, then BOOST, WE and PRE_B follow in that order, so the kick is never
 released under an open wordline and the precharge never fights the write driver.
 
-On a read, the addressed row and a replica row open together. Twelve replica cells discharge a
-replica bitline, and when it trips, the read timer raises SAE and closes the addressed wordline
-at its row driver. The split between BL and BLB at the SAE rise is therefore all that the sense
+On a read, the addressed row and a replica row open together. Sixteen replica cells discharge a
+replica bitline, and when it falls through the trip point of the wordline enable gate, the
+addressed wordline closes and the read timer raises SAE. The replica row is held on by RDEN until
+CLK falls, so the replica always trips. The split between BL and BLB at the SAE rise is therefore all that the sense
 amplifier gets. In the runs below, Q changed within the high phase of CLK.
 
 ASSIST is registered with the address, so a change of mode applies from the next access. With
