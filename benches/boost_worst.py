@@ -172,8 +172,14 @@ def largest(nets, devices, assisted):
 
 
 def main():
-    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    # The column's own bench (the column alone, ideal controls) has no periphery or net file, so it
+    # asks for the kick window only.
+    window_only = "--window-only" in sys.argv[1:]
+    arguments = [argument for argument in sys.argv[1:] if argument != "--window-only"]
+    folder = pathlib.Path(arguments[0] if arguments else os.environ["SIGNOFF_DIR"])
     print(f"bl_min_v = {worst(kicks((folder / 'run.log').read_text())):.6g}")
+    if window_only:
+        return
 
     nets = read_nets((folder / NETS_FILE).read_text())
     print(f"boost_release_ns = {min(releases(nets, 'xcol.xcore_xwrite_plate', 'wl15')) * 1e9:.4g}")

@@ -71,8 +71,8 @@ module sequencer (
     //   boost  3D to F+D, assisted writes        g1 & g3 & bo_q
     // No two clock inputs of a gate move together, and wr_q and bo_q change only while a later tap
     // still holds their gates off, so no control can glitch. SAE and the end of the read wordline
-    // come from the read timer inside rden. WLEN still falls at 3D on reads and so deselects the row
-    // before rden releases the kill at F.
+    // come from the replica row, which rden holds on until F. WLEN still falls at 3D on reads, so
+    // the row is deselected before the replica bitline is restored.
     logic pre_n, we_n, wlen_n, rden_n, boost_n;
     sky130_fd_sc_hd__o21ai_2  u_pre   (.A1(ga), .A2(g3), .B1(rst_n), .Y(pre_n));
     sky130_fd_sc_hd__a22oi_2  u_we    (.A1(g2), .A2(wr_q), .B1(gclk_w_late), .B2(rst_n), .Y(we_n));
@@ -83,7 +83,7 @@ module sequencer (
     // Line drivers, for the loads of sixteen columns (gates and the wiring of the drawn column).
     sky130_fd_sc_hd__clkinv_8  u_drv_pre   (.A(pre_n),   .Y(pre_b));  // 67 fF
     sky130_fd_sc_hd__clkinv_8  u_drv_we    (.A(we_n),    .Y(we));     // 158 fF
-    sky130_fd_sc_hd__clkinv_2  u_drv_rden  (.A(rden_n),  .Y(rden));   // 15 fF, two gates of the read timer
+    sky130_fd_sc_hd__clkinv_2  u_drv_rden  (.A(rden_n),  .Y(rden));   // 16 fF, two gates of the read timer and the replica row's inverter
     sky130_fd_sc_hd__clkinv_8  u_drv_boost (.A(boost_n), .Y(boost));  // 114 fF
     sky130_fd_sc_hd__clkinv_8  u_drv_wlen  (.A(wlen_n),  .Y(wlen));   // 40 fF, the row decoder
 

@@ -16,7 +16,7 @@ MIM against MIM so that it holds between -0.15 and -0.40 V over the capacitor co
    | WLEN AL[3:0]   | RDEN                                           |
  +-------------+  +------------+  SAE                                |
  | row_decoder |  | read_timer |---------------------+               |
- | NAND-NOR,   |<-| replica    |  KILL               |               |
+ | NAND-NOR,   |<-| replica    |  RBL (kill)         |               |
  | WL drivers, |  | bitline    |                     |               |
  | replica row |->|            |                     |               |
  +-------------+  +------------+                     |               |
@@ -34,10 +34,10 @@ MIM against MIM so that it holds between -0.15 and -0.40 V over the capacitor co
 A word is one row and a bit is one column, so every column is written on every write. One access
 takes one CLK period. The sequencer registers the address, mode and data at the rising edge, opens
 the wordline one delay cell later, and kicks the bitline two cells after that on an assisted write.
-On a read, the replica row opens with the addressed row, and twelve replica cells discharge a
-replica bitline; when it trips, the read timer raises SAE and pulls the addressed row's NOR output
-low, so the read wordline closes at the row driver itself. The precharge returns in the low half of
-the clock.
+On a read, the replica row opens with the addressed row and stays on until CLK falls, and sixteen
+replica cells discharge a replica bitline. The replica bitline is the second input of the decoder's
+wordline enable gate, so when it falls the addressed wordline closes, and the read timer raises SAE
+from the same trip. The precharge returns in the low half of the clock.
 
 Bit 15, farthest from the decoder and the sequencer, is drawn (scripts/column_layout.py) and every
 macro bench simulates it as Magic's extracted netlist. Bits 0 to 14 are the same devices as a
@@ -53,10 +53,10 @@ schematic, with the wiring that the extraction of the drawn column gives.
 | precharge | cells/precharge.sp | two precharge PMOS and an equaliser |
 | write_driver | cells/write_driver.sp | pull-downs to NBL, PMOS holds on the high bitline, clamp, kick inverter, Cb 19 fF and Cg 15 fF |
 | sense_amp | cells/sense_amp.sp | StrongARM latch with a common-centroid input quad, SR latch holding Q |
-| row_decoder | cells/row_decoder.sp | two 2-to-4 NAND predecoders, NOR per row gated by WLEN with a kill NMOS, wordline drivers, half-size replica row |
-| read_timer | cells/read_timer.sp | replica bitline with sixteen replica cells (twelve on the replica wordline), trip inverter driving KILL, SAE gated by RDEN |
+| row_decoder | cells/row_decoder.sp | two 2-to-4 NAND predecoders, a wordline enable gate (WLEN and the replica bitline), NOR per row, wordline drivers, half-size replica row held by RDEN |
+| read_timer | cells/read_timer.sp | replica bitline with sixteen replica cells, trip inverter, SAE gated by RDEN |
 | column | cells/column.sp | sixteen bitcells with their periphery (column_core), drawn |
-| sequencer | rtl/sequencer.sv | clock gates, three kit delay cells and one gate per control |
+| sequencer | rtl/sequencer.sv | clock gates, three kit delay cells and one gate per control; WE rises from a delayed write clock, after DL |
 | macro | cells/sram16x16.sp, cells/periphery.sp | sequencer, decoder and read timer; bits 0 to 14 as column_load, bit 15 as column |
 | error model | model/ | write margin of one cell by bisection, quadratic fit, failure-point search and importance sampling (doc/error_model.rst) |
 
@@ -103,14 +103,17 @@ The model rows come from the runs listed in doc/error_model.rst, made by `signof
 model bench with fixed seeds, which `signoff run` repeats in CI. The datasheet is doc/datasheet.md.
 
 Rows that are not met are listed in signoff/pending. The supply current misses its limit after
-four recorded attempts (doc/design_failures.rst, Supply current over its limit).
+five recorded attempts (doc/design_failures.rst, Supply current over its limit). The energy ledger
+of a write and a read, block by block and net by net, is doc/energy_ledger.rst.
 
 Outside sign-off:
 
 - A cell whose pass gate and pull-down on the discharging side were both shifted to 3.5 sigma of
   low read current (threshold sigma 58.4 mV and 23.8 mV, measured from the kit's mismatch at tt)
-  read correctly with a split at SAE of 481 mV at ss_cold and 342 mV at fs_cold, both at 1.4 V
-  (weak_read, schematic column, run before the column was drawn).
+  read correctly with a split at SAE of 544 mV at ss_cold and 314 mV at fs_cold, both at 1.4 V,
+  on the present read path (weak_read, one run at each corner). The bench holds the schematic
+  column, which carries no bitline wiring since the column was drawn, so the drawn column's split
+  will be smaller; that bench has not been moved onto the extracted column.
 - The block benches at the crossings of the supply and temperature ranges are in doc/crossings.rst.
 
 ## Tools and commands
@@ -132,6 +135,7 @@ pending list.
 | `make crossings` | the block benches at the crossing corners of sweeps/crossings.toml, outside sign-off |
 | `make logic-bench`, `make reset-test` | the sequencer testbench and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at the slow and fast corners |
+| `make ledger` | the energy ledger of a write and a read at tt (about 10 minutes), printed as the table of doc/energy_ledger.rst |
 | `make plots` | the write and read waveforms of the datasheet (needs matplotlib) |
 | `make ber-curve` | the model's error rate against supply, with and without assist (about 10 minutes, needs matplotlib) |
 
