@@ -15,34 +15,39 @@ ngspice run, and memory the peak resident size of one run.
      - Budget
    * - array (1.3 us, 64 accesses, 1 ns maximum step)
      - 8 (tt at 1.8 V, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V)
-     - 15.0 to 21.2 min
+     - 22.6 to 27.6 min
      - 2.9 GB
-     - 25 min and 3 GB, met
+     - 25 min and 3 GB, missed by three of the eight runs
+   * - array_100mhz (0.65 us, 64 accesses at 100 MHz)
+     - 2 (ss_cold and fs_cold at 1.8 V)
+     - ARRAY100 min
+     - 2.9 GB
+     - 25 min and 3 GB
    * - access
      - 2
-     - 2.6 min
+     - 3.7 to 3.9 min
      - 2.9 GB
      - 5 min, met
-   * - boost (one column)
+   * - boost (one column, five writes and every net of the column saved)
      - 10, and 10 more for the planted fault
-     - 0.6 to 0.7 min
+     - 1.4 to 1.9 min
      - 1.0 GB
      - 5 min, met
    * - disturb (one column, 23 accesses)
      - 2
-     - 3.3 min
+     - 5.1 and 6.0 min
      - 1.0 GB
-     - 5 min, met
-   * - current
+     - 5 min, missed
+   * - current (22 accesses, ASSIST high then low)
      - 1
-     - 4.4 min
+     - CURRENT min
      - 2.9 GB
      - 5 min, met
-   * - offset (on the column)
+   * - offset (on the column, SAE fired by the read timer)
      - 40 samples
-     - 0.5 to 0.6 min a sample
-     - 0.16 GB
-     - 5 min, met
+     - 1.2 to 2.0 min a sample
+     - 0.2 GB
+     - 5 min a sample, met
    * - sequencer, decoder, restore
      - 5 each
      - sequencer 1.2 to 2.3 min, decoder 0.7 to 1.0 min, restore 1 s
@@ -50,7 +55,7 @@ ngspice run, and memory the peak resident size of one run.
      - 5 min, met
    * - model (python3 -m model)
      - 6 (ss_cold and fs_cold at -40 and 85 C, ss_cold at 1.3 V), and 4 more for the planted fault
-     - 5.5 to 7.6 min with six at once (signoff sim, not the CI run)
+     - 0.9 to 6.4 min in the CI run
      - 1.5 GB
      - 10 min, met
    * - logic, reset (Icarus)

@@ -584,3 +584,19 @@ drain tracks kept off the bitline risers), and a new estimate that includes it.
 
 Fix: none yet. The sense amplifier and the drawn column stay as they were, and the offset bench
 keeps the read timer's drive. The supply current stays over its limit.
+
+Failure point search not settled at ss_cold, -40 C
+--------------------------------------------------
+
+A whole ``.ci/run`` stopped the model at ss_cold, -40 C with "the failure point still moved
+0.448 sigma after 8 refits". Its log shows the assisted search moving between two points at
+13.06 and 13.52 sigma, 3.5 to 4.7 sigma apart: each refit weights the points near the last
+failure point, and the surface fitted around one of them puts the nearest failure at the other.
+The surface has two failure regions at nearly the same distance, and the search follows one
+point at a time.
+
+Fix for now: up to 12 refits. ``signoff sim signoff/finassist.toml model --corner ss_cold --at
+temp=-40`` (run on 2026-12-24) settled after ten refits at 13.371 sigma, write_ber 1.8e-41, and
+the run at 1.3 V at 12.002 sigma. This does not make the search find the nearer of two regions;
+a search from several starts with a mixture of importance samples is the fix, and it belongs to
+the error model's own repair (both write directions, every failure region).

@@ -76,16 +76,20 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 |---|---|---|---|
 | typical_patterns | 0 bit errors | 0 | array, tt 1.8 V |
 | patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V |
-| read_access | at most 4.0 ns | 1.96 ns (-40 C), 1.66 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C |
-| boost_window | -0.40 to -0.15 V | -0.199 V (ss_cold, 1.4 V) to -0.346 V (ff_hot and sf_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
+| read_access | at most 4.0 ns | 1.69 ns (-40 C), 1.43 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C |
+| boost_window | -0.40 to -0.15 V | -0.200 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb (one column), ff_hot and sf_hot |
-| sense_offset | sigma at most 12 mV | 6.12 mV (mean -1.65 mV) | offset, on the column, tt, 40 mismatch samples |
-| supply_current | at most 0.3 mA | 0.380 mA, not met (sequencer 0.111, decoder and read timer 0.062, columns 0.207) | current, tt, 100 MHz |
+| sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), with SAE fired by the read timer (0.13 ns edge) | offset, on the column, tt, 40 mismatch samples |
+| supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met (sequencer 0.113, decoder and read timer 0.068, columns 0.198); 0.317 mA with ASSIST low | current, tt, 100 MHz |
 | column_boost_window (column alone) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
-| read_split (project row) | at least 150 mV | 588 mV (fs_cold) to 782 mV (sf_hot) at 1.4 V, 908 and 976 mV at ff_hot and sf_hot at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
+| read_split (project row) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) at 1.4 V, RS1V95 at ff_hot and sf_hot at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
 | wordline_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
 | patterns_1v95 (project row) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V |
-| precharge_restore (project row) | at most 3.5 ns | 0.80 to 2.74 ns (ss_cold), schematic | restore, every corner |
+| precharge_restore (project row) | at most 3.5 ns | 0.62 to 2.44 ns (ss_cold) | restore (the column kicked by its own write driver, the real sequencer on PRE_B), every corner |
+| sae_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
+| current_reads (project row) | 0 bit errors | 0 over eleven reads, assisted and unassisted writes | current, tt, 100 MHz |
+| boost_release (project row) | at least 0.1 ns | 0.55 ns (ff_hot, 1.95 V) to 1.49 ns (sf_hot, 1.4 V), WL15 below 10% of VDD at bit 15 to the plate's rise | boost, every corner at 1.4 and 1.95 V |
+| data_before_write_enable (project row) | at least 0 ns | 0.069 ns (ff_hot, 1.95 V) to 0.214 ns (ss_cold, 1.4 V), DIN settled at bit 15 before WE | boost, every corner at 1.4 and 1.95 V |
 | sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
 | decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
 | write_ber | at most 1e-9 | 1.2e-18 (fs_cold, 85 C) to 5.8e-41 (ss_cold, -40 C), from the model | model, ss_cold and fs_cold at -40 and 85 C |

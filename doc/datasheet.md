@@ -51,12 +51,13 @@ supply current bench checks every read it makes at tt. 100 MHz has not been run 
 
 The kick puts VDD plus its depth across some devices of the column, above the 1.95 V to which
 the kit documents its 1.8 V devices. The ``boost`` bench prints the largest voltages over every
-device of the extracted column, from WE's rise to the next write, at every corner:
+device of the extracted column, from WE's rise to the next write, at every corner (figures of
+the sign-off run):
 
 | Supply | Assisted Vgs | Assisted Vgd | Assisted forward Vbs | Unassisted Vgs | Unassisted forward Vbs |
 |---|---|---|---|---|---|
 | 1.4 V | 1.67 to 1.72 V | 1.63 to 1.71 V | 0.28 to 0.32 V | 1.46 to 1.54 V | 0.06 to 0.14 V |
-| 1.95 V | 2.29 to 2.38 V | 2.24 to 2.30 V | 0.37 to 0.45 V | 2.03 to 2.05 V | 0.08 to 0.10 V |
+| 1.95 V | 2.29 to 2.38 V | 2.24 to 2.30 V | 0.36 to 0.45 V | 2.03 to 2.05 V | 0.08 to 0.10 V |
 
 The largest assisted gate-source voltage is the write driver's pull-down on the kicked bitline
 (gate at VDD, source on NBL), and the largest forward body-source voltage is the NBL clamp, since
@@ -64,7 +65,8 @@ NBL goes 0.1 V below the bitline. With ASSIST low the largest voltage is about 0
 supply, from WE coupling into the write driver's inverted data node, so ASSIST low keeps every
 device inside 1.95 V for supplies up to about 1.85 V, and not at 1.95 V. Reliability under these
 voltages has not been evaluated. The forward current of the junctions on the kicked bitline and
-NBL is 0.040 uA per column at ff_hot (``disturb`` bench, at the deepest kick).
+NBL is 0.040 uA per column at ff_hot and 0.039 uA at sf_hot (``disturb`` bench, at the deepest
+kick), against the plan's 1 uA.
 
 ## Operation
 
@@ -151,12 +153,12 @@ The logic and flow figures are from the Icarus testbenches and the OpenROAD flow
 |---|---|---|---|---|
 | typical_patterns | 0 bit errors | 0 | array, tt 1.8 V | bit 15 extracted |
 | patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
-| read_access | at most 4.0 ns | 1.96 ns (-40 C), 1.66 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C | bit 15 extracted |
-| boost_window | -0.40 to -0.15 V | -0.199 V (ss_cold, 1.4 V) to -0.346 V (ff_hot and sf_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
+| read_access | at most 4.0 ns | 1.69 ns (-40 C), 1.43 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C | bit 15 extracted |
+| boost_window | -0.40 to -0.15 V | -0.200 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
-| sense_offset | sigma at most 12 mV | 6.12 mV (mean -1.65 mV) | offset, tt, 40 mismatch samples | extracted column |
+| sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), SAE fired by the read timer | offset, tt, 40 mismatch samples | extracted column |
 | write_ber | at most 1e-9 | 1.2e-18 (fs_cold, 85 C, 8.7 sigma) to 5.8e-41 (ss_cold, -40 C) | model, ss_cold and fs_cold at -40 and 85 C | model |
-| supply_current | at most 0.3 mA | 0.380 mA, not met | current, tt 1.8 V, 100 MHz | bit 15 extracted |
+| supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met; 0.317 mA with ASSIST low | current, tt 1.8 V, 100 MHz | bit 15 extracted |
 | mpfp_agreement | at most 20 mV | 0.5 to 1.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
 | mc_is_agreement | ratio 0.5 to 2.0 | 0.948 to 1.017, at 0.97 to 1.05 V | model, ss_cold and fs_cold at -40 and 85 C | model |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic, the sequencer testbench in Icarus, delay cell 0.45 and 0.68 ns | RTL with the kit's cell models |
@@ -168,16 +170,21 @@ The logic and flow figures are from the Icarus testbenches and the OpenROAD flow
 | write_ber_no_assist (stretch) | at most 1e-9 | 1.9e-12 (-40 C), 2.9e-10 (85 C); 6.4e-7 and 2.1e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
 | patterns_1v95 (project) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
 | wordline_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
-| read_split (project) | at least 150 mV | 588 mV (fs_cold) to 782 mV (sf_hot) | array, every corner at 1.4 V | bit 15 extracted |
+| read_split (project) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) | array, every corner at 1.4 V | bit 15 extracted |
 | read_split_1v95 (project) | at least 150 mV | 908 mV and 976 mV | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
-| precharge_restore (project) | at most 3.5 ns | 0.80 to 2.74 ns (ss_cold) | restore, every corner | schematic |
+| precharge_restore (project) | at most 3.5 ns | 0.62 to 2.44 ns (ss_cold) | restore, every corner | extracted column |
+| sae_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
+| current_reads (project) | 0 bit errors | 0 | current, tt 1.8 V, 100 MHz | bit 15 extracted |
+| boost_release (project) | at least 0.1 ns | 0.55 ns (ff_hot, 1.95 V) to 1.49 ns (sf_hot, 1.4 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
+| data_before_write_enable (project) | at least 0 ns | 0.069 to 0.214 ns | boost, every corner at 1.4 and 1.95 V | extracted column |
 | sequencer_order, _pulses, _glitches, _data (project) | 0 | 0 at every corner | sequencer, every corner | schematic (kit cells) |
 | decoder_rows, decoder_pulses (project) | 0 | 0 at every corner | decoder, every corner | schematic |
 | column_boost_window (project) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, every corner at 1.4 and 1.95 V | extracted column alone |
 
-The supply current misses its limit after four recorded attempts (Design failures, Supply current
-over its limit). The macro's current is 0.111 mA in the sequencer, 0.062 mA in the decoder and
-read timer, and 0.207 mA in the columns.
+The supply current misses its limit after five recorded attempts (Design failures, Supply current
+over its limit). The macro's current is 0.113 mA in the sequencer, 0.068 mA in the decoder and
+read timer, and 0.198 mA in the columns; the Energy ledger note splits a write and a read
+net by net.
 
 ## Waveforms
 
