@@ -11,6 +11,13 @@ finassist weak read: bit 15 of row 0 read with the pass gate and pull-down that 
 
 * The shifts are altered on the schematic column's device names, so this deck runs with --schematic.
 
+* BIT 15'S WIRING
+* With --schematic, bit 15 is the schematic column, which holds the devices only since the column
+* was drawn. Its wiring as Magic extracts it (column_wires, as bits 0 to 14 carry it) is connected
+* here to bit 15's nets by their flattened names, so the bitlines carry their drawn capacitance.
+Xwires15 xmem.bl15 xmem.blb15 xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7 xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
++ xmem.pre_b xmem.we xmem.boost xmem.sae xmem.dl15 q15 vdd_col vss column_wires
+
 .tran 20p {stop_time} 0 50p
 
 .control

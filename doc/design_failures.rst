@@ -440,8 +440,11 @@ counts every wordline above 0.3 V, finds no wrong row and no extra pulse at any 
 The split is least at the fast corners at the low supply: the same read timing bench at ff_hot,
 1.4 V, gives 227 mV. The ``weak_read`` bench, with the pass gate and pull-down that discharge BLB
 shifted to 3.5 sigma of low read current, reads correctly with 544 mV at ss_cold and 314 mV at
-fs_cold (481 and 342 mV before the column was drawn). That bench runs on the schematic column,
-which no longer carries the bitline wiring, so its split is larger than on the drawn column.
+fs_cold (481 and 342 mV before the column was drawn). That bench ran on the schematic column,
+which no longer carries the bitline wiring, so its split was larger than on the drawn column.
+With the drawn column's extracted wiring (column_wires) connected to bit 15's nets, the same
+bench gives 221 mV at ss_cold, 126 mV at fs_cold and 113 mV at ff_hot, all read correctly, which
+is below the 150 mV asked of a typical cell and about 15 sigma of the sense amplifier's offset.
 
 The next steps for the energy are a sense amplifier that does not pull both floating bitlines down
 after its decision, and a replica bitline that stops at the trip instead of at the clock's fall

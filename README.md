@@ -114,10 +114,13 @@ Outside sign-off:
 
 - A cell whose pass gate and pull-down on the discharging side were both shifted to 3.5 sigma of
   low read current (threshold sigma 58.4 mV and 23.8 mV, measured from the kit's mismatch at tt)
-  read correctly with a split at SAE of 544 mV at ss_cold and 314 mV at fs_cold, both at 1.4 V,
-  on the present read path (weak_read, one run at each corner). The bench holds the schematic
-  column, which carries no bitline wiring since the column was drawn, so the drawn column's split
-  will be smaller; that bench has not been moved onto the extracted column.
+  read correctly at 1.4 V on the present read path, with a split at SAE of 221 mV at ss_cold,
+  126 mV at fs_cold and 113 mV at ff_hot (`signoff sim signoff/finassist.toml weak_read
+  --schematic --corner C --at vdd=1.4`, one run at each corner, 2026-12-24). The shifts are set on
+  the schematic column's device names, so bit 15 is the schematic column there, with the drawn
+  column's extracted wiring (column_wires) connected to its nets; the drawn devices' own
+  parasitics are not in that run. The weak cell's split is below the 150 mV that the read_split
+  row asks of a typical cell; it is about 15 sigma of the sense amplifier's offset (7.52 mV).
 - The block benches at the crossings of the supply and temperature ranges are in doc/crossings.rst.
 
 ## Tools and commands
