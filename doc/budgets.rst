@@ -1,7 +1,8 @@
 Run time and memory
 ===================
 
-We measured each bench in a whole ``.ci/run`` from a fresh clone (``signoff run -j 6`` on 8 cores),
+We measured each bench in a whole ``.ci/run`` from a fresh clone of commit 5e0e0f1 (``signoff run
+-j 6`` on 8 cores, 2026-12-25),
 with ngspice on one thread, KLU and Gear integration, and bit 15 extracted. Time is that of one
 ngspice run, and memory the peak resident size of one run.
 
@@ -15,47 +16,47 @@ ngspice run, and memory the peak resident size of one run.
      - Budget
    * - array (1.3 us, 64 accesses, 1 ns maximum step)
      - 8 (tt at 1.8 V, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V)
-     - 22.6 to 27.6 min
+     - 15.8 to 19.4 min
      - 2.9 GB
-     - 25 min and 3 GB, missed by three of the eight runs
+     - 25 min and 3 GB, met
    * - array_100mhz (0.65 us, 64 accesses at 100 MHz)
      - 2 (ss_cold and fs_cold at 1.8 V)
-     - ARRAY100 min
+     - 17.7 and 17.9 min
      - 2.9 GB
-     - 25 min and 3 GB
+     - 25 min and 3 GB, met
    * - access
      - 2
-     - 3.7 to 3.9 min
+     - 2.4 and 2.7 min
      - 2.9 GB
      - 5 min, met
    * - boost (one column, five writes and every net of the column saved)
      - 10, and 10 more for the planted fault
-     - 1.4 to 1.9 min
+     - 0.9 to 1.3 min
      - 1.0 GB
      - 5 min, met
    * - disturb (one column, 23 accesses)
      - 2
-     - 5.1 and 6.0 min
+     - 3.4 and 3.6 min
      - 1.0 GB
-     - 5 min, missed
+     - 5 min, met
    * - current (22 accesses, ASSIST high then low)
      - 1
-     - CURRENT min
+     - 7.3 min
      - 2.9 GB
-     - 5 min, met
+     - 5 min, missed
    * - offset (on the column, SAE fired by the read timer)
      - 40 samples
-     - 1.2 to 2.0 min a sample
+     - 0.85 to 1.46 min a sample
      - 0.2 GB
      - 5 min a sample, met
    * - sequencer, decoder, restore
      - 5 each
-     - sequencer 1.2 to 2.3 min, decoder 0.7 to 1.0 min, restore 1 s
+     - sequencer 0.9 to 2.5 min, decoder 0.6 to 0.9 min, restore 1.1 to 1.2 min
      - under 1 GB
      - 5 min, met
    * - model (python3 -m model)
      - 6 (ss_cold and fs_cold at -40 and 85 C, ss_cold at 1.3 V), and 4 more for the planted fault
-     - 0.9 to 6.4 min in the CI run
+     - 5.8 to 8.3 min, and 3.8 to 6.5 min with the planted fault
      - 1.5 GB
      - 10 min, met
    * - logic, reset (Icarus)
@@ -65,7 +66,7 @@ ngspice run, and memory the peak resident size of one run.
      -
    * - flow (OpenROAD, sky130hd, two cores)
      - 1
-     - 53 to 57 s
+     - 1.4 min
      - 0.6 GB
      -
    * - column configuration (DRC, LVS, extraction, column_boost at 10 points, planted LVS fault)
@@ -74,14 +75,39 @@ ngspice run, and memory the peak resident size of one run.
      - under 0.5 GB
      -
 
-The spec check took 42.9 min, the planted faults 1.4 min more, and the whole ``.ci/run``
-44.8 min, against 60 min. Memory figures are from single runs of each bench while designing
-(``/usr/bin/time``), not from the CI run.
+The spec check took 54.3 min, the planted faults 10.3 min more, and the whole ``.ci/run``
+65.1 min, which is over the 60 min budget by 5 min. Memory figures are from single runs of each
+bench while designing (``/usr/bin/time``), not from the CI run; one array run at ss_cold, 1.4 V,
+peaked at 2.88 GB.
 
-The array runs set the floor: eight of them on six slots take two waves. A 1 ns maximum step in
+The array runs set the floor: ten of them (eight at 50 MHz, two at 100 MHz) take 178 of the spec
+check's 313 CPU minutes, and the spec check ran within 2 min of that total over six slots. The
+planted faults run after it, one at a time, and the model fault's four runs (up to 6.5 min) set
+their length. The run went over its budget when the 100 MHz array runs (36 CPU minutes), the read
+timer in the offset bench and the saved nets of the boost bench came in. A 1 ns maximum step in
 the array bench gave the same counts and a read split within 3 mV of a 100 ps step at ss_cold
-1.4 V, in 18 minutes against 21. Boost and disturb run on one column with the real periphery and
-the other columns' gate and wire loads, which brought disturb from 9 minutes to 3.
+1.4 V. Boost and disturb run on one column with the real periphery and the other columns' gate
+and wire loads.
+
+Where an array run's time goes, from the array deck at ss_cold, 1.4 V run alone with ngspice's
+``rusage`` (2026-12-24):
+
+- 11,579 time points, of which 2,661 (23%) were rejected, and 61,758 Newton iterations, 5.3 a
+  time point, on 20,449 equations.
+- 979 s of analysis, of which 755 s load the devices, 110 s factor the matrix and 26 s solve it.
+- The same deck with the iteration limit of a time point (itl4) raised from 10 to 30 gave the
+  same counts, so no time point reaches that limit and every rejection is the truncation-error
+  test's. Only a looser tolerance would cut those, which moves the figures, so none was taken.
+- Each transistor holds a model card of its own (the kit's FETs carry their .model lines inside
+  the subcircuit, and ngspice keeps one copy of the matching bin per instance), about 0.78 MB
+  each in a 200-transistor test deck. We think that the device loads therefore stream memory,
+  so that array runs slow each other down: the same array run took 16.3 min in ``signoff sim``
+  beside smaller runs, and 18.0 min in CI beside five other array runs. This was not tested
+  further.
+
+A 50 ps maximum step in the offset bench's bisection (against 10 ps) took 36 s against 59 s a
+sample, but moved the offsets of four samples by 0.16 to 0.78 mV, each away from zero, so the
+10 ps step stays.
 
 Notes on the sign-off runs
 --------------------------

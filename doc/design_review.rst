@@ -51,7 +51,7 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - The margin is the largest rise of the write driver's ground for which the cell still
        holds the written value at the end of the access, found by bisection.
      - ``model`` bench at ss_cold and fs_cold, -40 and 85 C (doc/error_model.rst). Run, met:
-       write_ber, mpfp_agreement (0.5 to 1.5 mV) and mc_is_agreement (0.948 to 1.017).
+       write_ber, mpfp_agreement (0.5 to 1.5 mV) and mc_is_agreement (0.961 to 1.016).
    * - 6
      - Outputs unknown after reset, and an unregistered ASSIST can release a kick under an open
        wordline.
@@ -199,8 +199,8 @@ error model, waits for the model. No limit was eased.
        the access timing of the corner recorded at the corner's supply. The run prints the supply
        of the Monte Carlo check and the failure-point distance with and without assist.
      - ``model`` bench at ss_cold and fs_cold, -40 and 85 C (doc/error_model.rst). Run, met: the Monte Carlo
-       check ran at 0.94 to 1.05 V with mc_is_ratio 0.948 to 1.017, and the failure point lies
-       8.7 to 13.3 sigma out with assist and 4.1 to 7.0 sigma without, at 1.4 V.
+       check ran at 0.97 to 1.05 V with mc_is_ratio 0.961 to 1.016, and the failure point lies
+       8.7 to 13.4 sigma out with assist and 4.1 to 6.9 sigma without, at 1.4 V.
 
 Review of the built macro
 -------------------------

@@ -76,11 +76,10 @@ of the fit (fixed seed) with importance sampling: ``mc_is_ratio``. The supply us
 Results
 -------
 
-The figures below are from ``signoff sim signoff/finassist.toml model --corner ss_cold,fs_cold``
-on the committed model (the same runs that ``signoff run`` makes in CI; every seed is fixed, so
-the figures repeat exactly). The error rates are the model's. The failure distance is in sigma of
-the six threshold shifts, and the transistor margin at the final failure point is judged by
-mpfp_agreement.
+The figures below are from the model runs of a fresh-clone ``.ci/run`` on commit 5e0e0f1
+(``signoff run``, 2026-12-25). Every seed is fixed, so the figures repeat exactly. The error rates
+are the model's. The failure distance is in sigma of the six threshold shifts, and the transistor
+margin at the final failure point is judged by mpfp_agreement.
 
 .. list-table::
    :header-rows: 1
@@ -92,52 +91,55 @@ mpfp_agreement.
      - Supply of the check
      - Monte Carlo, importance sampling, ratio
    * - ss_cold, -40 C
-     - 5.8e-41 (13.29)
-     - 1.9e-12 (6.96)
+     - 1.8e-41 (13.37)
+     - 3.8e-12 (6.87)
      - 1.5
-     - 1.053 V
-     - 9.60e-4, 1.01e-3, 0.948
+     - 1.049 V
+     - 1.62e-3, 1.66e-3, 0.976
    * - ss_cold, 85 C
-     - 6.6e-30 (11.28)
-     - 2.9e-10 (6.17)
-     - 0.5
-     - 0.969 V
-     - 1.88e-3, 1.94e-3, 0.966
-   * - fs_cold, -40 C
-     - 2.7e-23 (9.89)
-     - 6.4e-7 (4.82)
+     - 5.4e-30 (11.31)
+     - 2.1e-10 (6.22)
      - 1.5
-     - 1.019 V
-     - 6.81e-4, 6.70e-4, 1.017
+     - 0.966 V
+     - 1.46e-3, 1.52e-3, 0.961
+   * - fs_cold, -40 C
+     - 5.8e-23 (9.79)
+     - 9.1e-7 (4.75)
+     - 1.5
+     - 1.022 V
+     - 5.67e-4, 5.58e-4, 1.016
    * - fs_cold, 85 C
-     - 1.2e-18 (8.71)
-     - 2.1e-5 (4.07)
+     - 1.5e-18 (8.69)
+     - 2.4e-5 (4.05)
      - 0.5
      - 1.000 V
-     - 6.16e-4, 6.45e-4, 0.955
+     - 7.96e-4, 8.06e-4, 0.987
    * - ss_cold, -40 C, 1.3 V (stretch)
-     - 4.0e-33 (11.87)
-     - 1.6e-9 (5.92)
+     - 8.9e-34 (12.00)
+     - 1.5e-9 (5.94)
      - 0.5
-     - 1.019 V
-     - 3.31e-3, 3.36e-3, 0.986
+     - 1.013 V
+     - 3.64e-3, 3.74e-3, 0.975
    * - ss_cold, 85 C, 1.3 V (stretch)
-     - 2.6e-25 (10.33)
-     - 3.8e-8 (5.35)
-     - 1.5
+     - 2.9e-25 (10.31)
+     - 4.8e-8 (5.31)
+     - 3.5
      - 0.942 V
-     - 7.08e-4, 7.36e-4, 0.962
+     - 7.52e-4, 7.88e-4, 0.954
 
-- Every assisted row meets 1e-9 by many decades, and fs_cold at 85 C is the worst (8.7 sigma).
-  The assist gains 4.6 to 6.3 sigma of failure distance at 1.4 V.
+- Every assisted row meets 1e-9 by many decades, and fs_cold at 85 C is the worst (8.69 sigma).
+  The assist gains 4.6 to 6.5 sigma of failure distance at 1.4 V.
 - Without assist the rate is over 1e-9 at fs_cold (stretch row write_ber_no_assist is judged at
   ss_cold only, where it holds at 1.4 V) and at ss_cold 1.3 V.
 - At the failure point the written side's pass gate carries most of the shift (at fs_cold, -40 C:
-  xpg1 +8.7 sigma, +507 mV, xpg2 +4.2 sigma, xpu1 +1.8 sigma). The kit's threshold sigmas are
-  52.9 mV (pass gate, 0.42/0.15), 23.1 mV (pull-down, 0.84/0.15) and 20.3 mV (pull-up,
-  0.42/0.15) at fs_cold, -40 C. A shift of 500 mV lies far outside the range where the kit's
-  mismatch model was fitted, so the tail figures say that the write is not the limit of the
+  xpg1 +8.5 sigma, +492 mV, xpg2 +4.5 sigma, xpu1 +2.0 sigma). The threshold sigmas that the run
+  measured are 58.1 mV (pass gate, 0.42/0.15), 22.8 mV (pull-down, 0.84/0.15) and 22.2 mV
+  (pull-up, 0.42/0.15) at fs_cold, -40 C. A shift of 500 mV lies far outside the range where the
+  kit's mismatch model was fitted, so the tail figures say that the write is not the limit of the
   macro rather than give a number to trust.
+- At ss_cold, -40 C the assisted search moved between two failure regions at 13.06 and 13.52
+  sigma before it settled after ten refits (Design failures, Failure point search not settled).
+  The search follows one point at a time, so it can settle on the farther of two regions.
 - The transistor margin at the final failure point is within 1.5 mV of zero everywhere, which
   is the resolution of the bisection.
 - Each Monte Carlo check fell at 0.94 to 1.05 V, below the macro's range, as planned. The

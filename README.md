@@ -67,8 +67,9 @@ its schematic (signoff/column.toml).
 ## Results
 
 Every figure below was made by `signoff run` in `make test`, run by `.ci/run` from a fresh
-clone, with the sequencer synthesised to kit cells and simulated as transistors, bit 15 extracted
-from the drawn column and bits 0 to 14 schematic, unless the row says otherwise. The full corner
+clone of commit 5e0e0f1 (2026-12-25), with the sequencer synthesised to kit cells and simulated
+as transistors, bit 15 extracted from the drawn column and bits 0 to 14 schematic, unless the
+row says otherwise. That run took 65.1 min, over the 60 min budget (doc/budgets.rst). The full corner
 table is written to build/signoff/finassist/spec/table.md. signoff's table calls the macro rows
 "met on the schematic", because every block but bit 15 is schematic there.
 
@@ -82,9 +83,10 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 | sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), with SAE fired by the read timer (0.13 ns edge) | offset, on the column, tt, 40 mismatch samples |
 | supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met (sequencer 0.113, decoder and read timer 0.068, columns 0.198); 0.317 mA with ASSIST low | current, tt, 100 MHz |
 | column_boost_window (column alone) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
-| read_split (project row) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) at 1.4 V, RS1V95 at ff_hot and sf_hot at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
+| read_split (project row) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) at 1.4 V, 289 mV (ff_hot) and 371 mV (sf_hot) at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
 | wordline_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
 | patterns_1v95 (project row) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V |
+| patterns_100mhz (project row) | 0 bit errors | 0 at ss_cold and fs_cold | array_100mhz, ss_cold and fs_cold with their supply raised to 1.8 V, 100 MHz |
 | precharge_restore (project row) | at most 3.5 ns | 0.62 to 2.44 ns (ss_cold) | restore (the column kicked by its own write driver, the real sequencer on PRE_B), every corner |
 | sae_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
 | current_reads (project row) | 0 bit errors | 0 over eleven reads, assisted and unassisted writes | current, tt, 100 MHz |
@@ -92,16 +94,16 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 | data_before_write_enable (project row) | at least 0 ns | 0.069 ns (ff_hot, 1.95 V) to 0.214 ns (ss_cold, 1.4 V), DIN settled at bit 15 before WE | boost, every corner at 1.4 and 1.95 V |
 | sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
 | decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
-| write_ber | at most 1e-9 | 1.2e-18 (fs_cold, 85 C) to 5.8e-41 (ss_cold, -40 C), from the model | model, ss_cold and fs_cold at -40 and 85 C |
+| write_ber | at most 1e-9 | 1.5e-18 (fs_cold, 85 C, 8.69 sigma) to 1.8e-41 (ss_cold, -40 C, 13.37 sigma), from the model | model, ss_cold and fs_cold at -40 and 85 C |
 | mpfp_agreement | at most 20 mV | 0.5 to 1.5 mV, model against schematic transistors | model, the same four runs |
-| mc_is_agreement | 0.5 to 2.0 | 0.948 to 1.017, at a cell supply of 0.97 to 1.05 V, from the model | model, the same four runs |
-| write_ber_1v3 (stretch) | at most 1e-9 | 4.0e-33 (-40 C) and 2.6e-25 (85 C), from the model | model, ss_cold at 1.3 V |
-| write_ber_no_assist (stretch) | at most 1e-9 | 1.9e-12 (-40 C) and 2.9e-10 (85 C) at ss_cold, from the model | model, ss_cold |
+| mc_is_agreement | 0.5 to 2.0 | 0.961 to 1.016, at a cell supply of 0.97 to 1.05 V, from the model | model, the same four runs |
+| write_ber_1v3 (stretch) | at most 1e-9 | 8.9e-34 (-40 C) and 2.9e-25 (85 C), from the model | model, ss_cold at 1.3 V |
+| write_ber_no_assist (stretch) | at most 1e-9 | 3.8e-12 (-40 C) and 2.1e-10 (85 C) at ss_cold, from the model | model, ss_cold |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic (Icarus testbench, kit cell models, delay cell 0.45 and 0.68 ns) |
 | sequencer_reset | 0 unknown outputs | 0 over twelve release points | reset (Icarus) |
 | flow_route | 0 violations | 0 | flow (stock OpenROAD flow, sky130hd) |
-| flow_setup_slack | at least 0 ns | 0.076 ns (ff_n40C_1v95 at 10 ns) | flow, ss_n40C_1v40 and ss_100C_1v40 at 20 ns, ff_n40C_1v95 and ff_100C_1v95 at 10 ns, 5% derate |
-| flow_hold_slack | at least 0 ns | 0.170 ns (ff_100C_1v95) | flow, the same corners |
+| flow_setup_slack | at least 0 ns | 0.119 ns (ff_n40C_1v95 at 10 ns) | flow, ss_n40C_1v40 and ss_100C_1v40 at 20 ns, ff_n40C_1v95 and ff_100C_1v95 at 10 ns, 5% derate |
+| flow_hold_slack | at least 0 ns | 0.164 ns (ff_100C_1v95) | flow, the same corners |
 
 The model rows come from the runs listed in doc/error_model.rst, made by `signoff sim` on the
 model bench with fixed seeds, which `signoff run` repeats in CI. The datasheet is doc/datasheet.md.

@@ -140,7 +140,7 @@ not judged by sign-off.
 ## Results
 
 The figures are from `signoff run` on signoff/finassist.toml (and signoff/column.toml for the
-column row) in `make test`. The macro benches simulate the synthesised sequencer as kit-cell
+column row) in `make test`, in a fresh-clone `.ci/run` of commit 5e0e0f1 (2026-12-25). The macro benches simulate the synthesised sequencer as kit-cell
 transistors, bit 15 from its extracted netlist and bits 0 to 14 as schematic. signoff's own table
 calls these rows met on the schematic, because every block but bit 15 is schematic there. The
 column benches (boost, disturb) hold one column with the real sequencer and row driver, and
@@ -157,21 +157,22 @@ The logic and flow figures are from the Icarus testbenches and the OpenROAD flow
 | boost_window | -0.40 to -0.15 V | -0.200 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
 | sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), SAE fired by the read timer | offset, tt, 40 mismatch samples | extracted column |
-| write_ber | at most 1e-9 | 1.2e-18 (fs_cold, 85 C, 8.7 sigma) to 5.8e-41 (ss_cold, -40 C) | model, ss_cold and fs_cold at -40 and 85 C | model |
+| write_ber | at most 1e-9 | 1.5e-18 (fs_cold, 85 C, 8.69 sigma) to 1.8e-41 (ss_cold, -40 C, 13.37 sigma) | model, ss_cold and fs_cold at -40 and 85 C | model |
 | supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met; 0.317 mA with ASSIST low | current, tt 1.8 V, 100 MHz | bit 15 extracted |
 | mpfp_agreement | at most 20 mV | 0.5 to 1.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
-| mc_is_agreement | ratio 0.5 to 2.0 | 0.948 to 1.017, at 0.97 to 1.05 V | model, ss_cold and fs_cold at -40 and 85 C | model |
+| mc_is_agreement | ratio 0.5 to 2.0 | 0.961 to 1.016, at 0.97 to 1.05 V | model, ss_cold and fs_cold at -40 and 85 C | model |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic, the sequencer testbench in Icarus, delay cell 0.45 and 0.68 ns | RTL with the kit's cell models |
 | sequencer_reset | 0 unknown outputs | 0, twelve release points | reset, the reset test in Icarus | RTL with the kit's cell models |
 | flow_route | 0 violations | 0 | flow, the stock OpenROAD flow on sky130hd | routed sequencer |
-| flow_setup_slack | at least 0 ns | 0.076 ns (ff_n40C_1v95, 10 ns), 0.537 ns at the slow corners (20 ns) | flow, ss_n40C_1v40, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v95, 5% derate | routed sequencer, extracted parasitics |
-| flow_hold_slack | at least 0 ns | 0.170 ns (ff_100C_1v95) | flow, the same four corners, 5% derate | routed sequencer, extracted parasitics |
-| write_ber_1v3 (stretch) | at most 1e-9 | 4.0e-33 (-40 C), 2.6e-25 (85 C) | model, ss_cold at 1.3 V, -40 and 85 C | model |
-| write_ber_no_assist (stretch) | at most 1e-9 | 1.9e-12 (-40 C), 2.9e-10 (85 C); 6.4e-7 and 2.1e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
+| flow_setup_slack | at least 0 ns | 0.119 ns (ff_n40C_1v95, 10 ns), 0.810 ns at the slow corners (20 ns) | flow, ss_n40C_1v40, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v95, 5% derate | routed sequencer, extracted parasitics |
+| flow_hold_slack | at least 0 ns | 0.164 ns (ff_100C_1v95) | flow, the same four corners, 5% derate | routed sequencer, extracted parasitics |
+| write_ber_1v3 (stretch) | at most 1e-9 | 8.9e-34 (-40 C), 2.9e-25 (85 C) | model, ss_cold at 1.3 V, -40 and 85 C | model |
+| write_ber_no_assist (stretch) | at most 1e-9 | 3.8e-12 (-40 C), 2.1e-10 (85 C); 9.1e-7 and 2.4e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
 | patterns_1v95 (project) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
+| patterns_100mhz (project) | 0 bit errors | 0 at ss_cold and fs_cold | array_100mhz, ss_cold and fs_cold at 1.8 V, 100 MHz | bit 15 extracted |
 | wordline_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
 | read_split (project) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) | array, every corner at 1.4 V | bit 15 extracted |
-| read_split_1v95 (project) | at least 150 mV | 908 mV and 976 mV | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
+| read_split_1v95 (project) | at least 150 mV | 289 mV (ff_hot) and 371 mV (sf_hot) | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
 | precharge_restore (project) | at most 3.5 ns | 0.62 to 2.44 ns (ss_cold) | restore, every corner | extracted column |
 | sae_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
 | current_reads (project) | 0 bit errors | 0 | current, tt 1.8 V, 100 MHz | bit 15 extracted |
