@@ -105,8 +105,8 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 | flow_setup_slack | at least 0 ns | 0.119 ns (ff_n40C_1v95 at 10 ns) | flow, ss_n40C_1v40 and ss_100C_1v40 at 20 ns, ff_n40C_1v95 and ff_100C_1v95 at 10 ns, 5% derate |
 | flow_hold_slack | at least 0 ns | 0.164 ns (ff_100C_1v95) | flow, the same corners |
 
-The model rows come from the runs listed in doc/error_model.rst, made by `signoff sim` on the
-model bench with fixed seeds, which `signoff run` repeats in CI. The datasheet is doc/datasheet.md.
+The model rows come from the model bench's runs in the same CI run, with fixed seeds, and are
+listed in doc/error_model.rst. The datasheet is doc/datasheet.md.
 
 Rows that are not met are listed in signoff/pending. The supply current misses its limit after
 five recorded attempts (doc/design_failures.rst, Supply current over its limit). The energy ledger
