@@ -80,6 +80,15 @@ The spec check took 54.3 min, the planted faults 10.3 min more, and the whole ``
 bench while designing (``/usr/bin/time``), not from the CI run; one array run at ss_cold, 1.4 V,
 peaked at 2.88 GB.
 
+A second fresh-clone ``.ci/run``, of commit bed607b (2026-12-25, on a machine just started, with no
+other simulation running), which differs from 5e0e0f1 in documents only and gave the same row figures,
+took 57.8 min: the spec check 47.7 min and the planted faults 9.7 min. Its runs were 10 to 15%
+shorter than the same runs above: array 14.0 to 16.6 min, array_100mhz 16.0 and 16.1 min, current
+6.3 min, model 4.7 to 7.0 min, offset 0.77 to 1.22 min a sample (times from each run folder's
+files). We did not find the cause of the difference. The 2.2 min left under the budget is smaller
+than the spread between the two runs, so the budget is not held with margin, and the pending list
+keeps the CI time.
+
 The array runs set the floor: ten of them (eight at 50 MHz, two at 100 MHz) take 178 of the spec
 check's 313 CPU minutes, and the spec check ran within 2 min of that total over six slots. The
 planted faults run after it, one at a time, and the model fault's four runs (up to 6.5 min) set

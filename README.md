@@ -69,7 +69,8 @@ its schematic (signoff/column.toml).
 Every figure below was made by `signoff run` in `make test`, run by `.ci/run` from a fresh
 clone of commit 5e0e0f1 (2026-12-25), with the sequencer synthesised to kit cells and simulated
 as transistors, bit 15 extracted from the drawn column and bits 0 to 14 schematic, unless the
-row says otherwise. That run took 65.1 min, over the 60 min budget (doc/budgets.rst). The full corner
+row says otherwise. That run took 65.1 min, over the 60 min budget; a second fresh-clone run, of
+commit bed607b, gave the same row figures in 57.8 min (doc/budgets.rst). The full corner
 table is written to build/signoff/finassist/spec/table.md. signoff's table calls the macro rows
 "met on the schematic", because every block but bit 15 is schematic there.
 
