@@ -326,26 +326,6 @@ We changed the read path as follows:
 
 Read timing bench, bit 15 extracted, least of the two reads:
 
-Smaller sense amplifier input quad raised the offset
-----------------------------------------------------
-
-The sense amplifier takes about 150 fJ a read, and after the decision its input quad pulls the
-high floating bitline down, so the precharge restores both bitlines on every read. We tried
-input halves of 1.75/0.3 (1.05 um2 of gate a side, was 1.5 um2) and a 1.0/0.15 tail (was 1.5),
-with the rest of the sense amplifier and the drawn quad, dummies and mirror-image halves kept.
-
-The sizes were chosen from the threshold sensitivities of each device, found by bisection on
-the sense amplifier schematic with the drawn wiring of the latch nodes added as lumped
-capacitors. That estimate gave 6.8 mV for the old sizes and 8.2 mV for the new ones. It showed
-that the cross-coupled NMOS pair contributes about as much as the input pair, at about 0.43 of
-its threshold mismatch, and that the latch wiring (6.3 fF on set_drain, 7.7 fF on set_b) takes
-about 70 of the 264 fJ that the schematic estimate gives a decision at tt.
-
-The offset bench was first changed so that SAE comes from the read timer's sense enable stage
-(the series stack and the 14/4 driver) with fifteen other columns' SAE gates and wiring on it.
-SAE then rises in 0.18 ns (10-90%, tt). All figures below are from the ``offset`` bench at tt,
-1.8 V, 40 samples, on the extracted column. The first row is the earlier sign-off run.
-
 .. list-table::
    :header-rows: 1
 
@@ -450,6 +430,68 @@ The next steps for the energy are a sense amplifier that does not pull both floa
 after its decision, and a replica bitline that stops at the trip instead of at the clock's fall
 (for example a replica row cut by its own trip and held off until rden falls).
 
+Smaller sense amplifier input quad raised the offset
+----------------------------------------------------
+
+The sense amplifier takes about 150 fJ a read, and after the decision its input quad pulls the
+high floating bitline down, so the precharge restores both bitlines on every read. We tried
+input halves of 1.75/0.3 (1.05 um2 of gate a side, was 1.5 um2) and a 1.0/0.15 tail (was 1.5),
+with the rest of the sense amplifier and the drawn quad, dummies and mirror-image halves kept.
+
+The sizes were chosen from the threshold sensitivities of each device, found by bisection on
+the sense amplifier schematic with the drawn wiring of the latch nodes added as lumped
+capacitors. That estimate gave 6.8 mV for the old sizes and 8.2 mV for the new ones. It showed
+that the cross-coupled NMOS pair contributes about as much as the input pair, at about 0.43 of
+its threshold mismatch, and that the latch wiring (6.3 fF on set_drain, 7.7 fF on set_b) takes
+about 70 of the 264 fJ that the schematic estimate gives a decision at tt.
+
+The offset bench was first changed so that SAE comes from the read timer's sense enable stage
+(the series stack and the 14/4 driver) with fifteen other columns' SAE gates and wiring on it.
+SAE then rises in 0.18 ns (10-90%, tt). All figures below are from the ``offset`` bench at tt,
+1.8 V, 40 samples, on the extracted column. The first row is the earlier sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design and SAE drive
+     - Sigma
+     - Mean
+     - Kickback on BL
+     - Decision
+   * - 2.5/0.3 halves, buf_2 on SAE
+     - 6.12 mV
+     - -1.65 mV
+     -
+     -
+   * - 2.5/0.3 halves, read timer drive
+     - 7.90 mV
+     - -0.95 mV
+     - 415 mV
+     - 0.52 to 0.56 ns
+   * - 1.75/0.3 halves and 1.0 tail, read timer drive
+     - 10.8 mV
+     - 0.44 mV
+     - 336 mV
+     - 0.57 to 0.62 ns
+
+The smaller quad cut the kickback by a fifth, but the sigma went past 9 mV, so the sizes were
+withdrawn. Over the first 21 samples of two runs with the same SAE load (the other tails lumped
+at 1.0 um in both) the sigma rose from 8.1 to 11.2 mV, with a
+correlation of only 0.41 between the two designs' offsets, much more than the pair's own 5.3 to
+6.8 mV explains. The estimate's bitlines carried no drawn coupling to the drains (0.75 fF from
+BL to set_drain and 0.2 fF to the tail in the extraction). We think that the drain that falls
+first pulls its own floating gate down through that coupling and the gate overlap, which lowers
+the gain of the input pair ahead of the latch, and that a smaller pair loses more of it. This
+was not tested separately.
+
+With the read timer's drive the present sense amplifier already gives 7.90 mV, so the offset
+has less room than the 6.12 mV figure suggested. A smaller quad needs the bitline to drain
+coupling cut in the drawing first (more space between the gate and its drain contacts, and the
+drain tracks kept off the bitline risers), and a new estimate that includes it.
+
+Fix: none yet. The sense amplifier and the drawn column stay as they were, and the offset bench
+keeps the read timer's drive. The supply current stays over its limit.
+
 Sequencer: WE ahead of the data at bit 15
 -----------------------------------------
 
@@ -548,45 +590,6 @@ of the write driver (dinb) reached 2.13 V with the old timing and 2.05 V with th
 while dinb is held high by a minimum PMOS, and the extracted column couples 1.9 fF of WE into
 dinb. The kick plate also rises about 0.09 V above VDD. These small overshoots come from the
 column's wiring and were left as they are.
-
-   * - Design and SAE drive
-     - Sigma
-     - Mean
-     - Kickback on BL
-     - Decision
-   * - 2.5/0.3 halves, buf_2 on SAE
-     - 6.12 mV
-     - -1.65 mV
-     -
-     -
-   * - 2.5/0.3 halves, read timer drive
-     - 7.90 mV
-     - -0.95 mV
-     - 415 mV
-     - 0.52 to 0.56 ns
-   * - 1.75/0.3 halves and 1.0 tail, read timer drive
-     - 10.8 mV
-     - 0.44 mV
-     - 336 mV
-     - 0.57 to 0.62 ns
-
-The smaller quad cut the kickback by a fifth, but the sigma went past 9 mV, so the sizes were
-withdrawn. Over the first 21 samples of two runs with the same SAE load (the other tails lumped
-at 1.0 um in both) the sigma rose from 8.1 to 11.2 mV, with a
-correlation of only 0.41 between the two designs' offsets, much more than the pair's own 5.3 to
-6.8 mV explains. The estimate's bitlines carried no drawn coupling to the drains (0.75 fF from
-BL to set_drain and 0.2 fF to the tail in the extraction). We think that the drain that falls
-first pulls its own floating gate down through that coupling and the gate overlap, which lowers
-the gain of the input pair ahead of the latch, and that a smaller pair loses more of it. This
-was not tested separately.
-
-With the read timer's drive the present sense amplifier already gives 7.90 mV, so the offset
-has less room than the 6.12 mV figure suggested. A smaller quad needs the bitline to drain
-coupling cut in the drawing first (more space between the gate and its drain contacts, and the
-drain tracks kept off the bitline risers), and a new estimate that includes it.
-
-Fix: none yet. The sense amplifier and the drawn column stay as they were, and the offset bench
-keeps the read timer's drive. The supply current stays over its limit.
 
 Failure point search not settled at ss_cold, -40 C
 --------------------------------------------------
