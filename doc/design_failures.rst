@@ -110,8 +110,10 @@ sixteen columns. The ``sequencer`` bench at ss_cold, with the loads of the macro
 PRE_B, 0.22 ns on WLEN, 0.30 ns on WE and BOOST, and 0.56 ns on SAE, whose 220 fF is driven by
 the kit's largest inverter (clkinv_16). A larger driver costs supply current, which is at its limit.
 
-Fix: none yet. The slow SAE edge is inside the ``access`` figure (1.26 ns at ss_cold against
-4.0 ns), and the sense amplifiers decide correctly in every array run.
+Fix: none at the time. The slow SAE edge was inside the ``access`` figure (1.26 ns at ss_cold
+against 4.0 ns), and the sense amplifiers decided correctly in every array run. SAE has since moved
+into the read timer, whose own driver (20 um PMOS) gives a 0.295 ns edge at ss_cold, 1.4 V and
+0.204 ns at fs_cold in the read timing bench (see Read swing set by the kill path).
 
 Wordline wire counted twice
 ---------------------------
@@ -509,8 +511,8 @@ Supply     tt           ss_cold
 
 Fix: WE's gate takes the write clock through a kit dlygate4sd1_1. WE then rises 0.61 ns after
 CLK at tt (0.56 ns before) and 1.88 ns at ss_cold, still 0.36 ns and 0.29 ns ahead of WLEN at the
-sequencer's pins. DIN now leads WE by 0.069 ns (ff_hot, 1.95 V) to 0.216 ns (ss_cold, 1.4 V) at
-every corner and supply, held by the project row data_before_write_enable. WE falls at two delay
+sequencer's pins. DIN now leads WE by 0.069 ns (ff_hot, 1.95 V) to 0.214 ns (ss_cold, 1.4 V) at
+every corner and supply (fresh-clone CI run of bed607b), held by the project row data_before_write_enable. WE falls at two delay
 cells after CLK falls, as before.
 
 The fix saves no current. The ``current`` bench at tt gave 0.3803 mA before (sequencer 0.1110,
@@ -556,8 +558,9 @@ The ``sequencer`` bench compares BOOST with WLEN at the sequencer's pins, while 
 kick plate of bit 15 returning to VDD while the wordline at bit 15 is still on. The ``boost``
 bench now prints the time from WL15 below 10% of VDD to the plate of bit 15 above 10% of VDD
 (``boost_release_ns``), least over the assisted writes, and the project row boost_release holds
-it at 0.1 ns or more. The extracted column gives 0.52 ns (ff_hot, 1.95 V) to 1.47 ns (sf_hot,
-1.4 V), so the sequencer's timing needed no change for it.
+it at 0.1 ns or more. The extracted column gives 0.55 ns (ff_hot, 1.95 V) to 1.49 ns (sf_hot,
+1.4 V) in the fresh-clone CI run of commit bed607b (0.52 to 1.47 ns in the runs made while
+designing), so the sequencer's timing needed no change for it.
 
 Device voltages during writes
 -----------------------------
@@ -565,21 +568,22 @@ Device voltages during writes
 The ``boost`` bench now writes a 0 and a 1 with ASSIST low after its three assisted writes, and
 prints the largest gate-source, gate-drain and forward body-source voltage over the devices of
 the extracted column, taking the electrical source (the lower diffusion of an NMOS, the higher of
-a PMOS), over each write from WE's rise to the next. Voltages are in V:
+a PMOS), over each write from WE's rise to the next. The figures are from the fresh-clone CI run
+of commit bed607b (the ``boost`` runs' post-processing logs). Voltages are in V:
 
 .. csv-table::
    :header: "Corner", "Supply (V)", "Release (ns)", "DIN to WE (ns)", "Assisted Vgs", "Assisted Vgd", "Assisted Vbs", "Unassisted Vgs", "Unassisted Vbs"
 
-   tt, 1.4, 1.40, 0.148, 1.67, 1.63, 0.28, 1.49, 0.09
-   tt, 1.95, 0.62, 0.084, 2.34, 2.28, 0.41, 2.03, 0.08
-   ss_cold, 1.4, 1.44, 0.216, 1.72, 1.71, 0.32, 1.54, 0.14
-   ss_cold, 1.95, 0.59, 0.087, 2.29, 2.24, 0.37, 2.05, 0.10
-   ff_hot, 1.4, 0.98, 0.120, 1.70, 1.65, 0.31, 1.46, 0.06
-   ff_hot, 1.95, 0.52, 0.069, 2.38, 2.30, 0.45, 2.04, 0.09
-   fs_cold, 1.4, 1.35, 0.142, 1.69, 1.69, 0.29, 1.49, 0.09
-   fs_cold, 1.95, 0.56, 0.082, 2.30, 2.24, 0.37, 2.03, 0.08
-   sf_hot, 1.4, 1.47, 0.140, 1.70, 1.65, 0.31, 1.46, 0.06
-   sf_hot, 1.95, 0.68, 0.074, 2.38, 2.30, 0.45, 2.04, 0.09
+   tt, 1.4, 1.46, 0.146, 1.67, 1.63, 0.28, 1.49, 0.09
+   tt, 1.95, 0.67, 0.083, 2.34, 2.27, 0.41, 2.03, 0.08
+   ss_cold, 1.4, 1.48, 0.213, 1.72, 1.71, 0.32, 1.54, 0.14
+   ss_cold, 1.95, 0.64, 0.086, 2.29, 2.24, 0.36, 2.05, 0.10
+   ff_hot, 1.4, 1.02, 0.118, 1.70, 1.65, 0.32, 1.46, 0.06
+   ff_hot, 1.95, 0.55, 0.069, 2.38, 2.30, 0.45, 2.04, 0.09
+   fs_cold, 1.4, 1.43, 0.141, 1.68, 1.68, 0.28, 1.49, 0.09
+   fs_cold, 1.95, 0.60, 0.081, 2.30, 2.24, 0.37, 2.03, 0.08
+   sf_hot, 1.4, 1.49, 0.138, 1.70, 1.65, 0.31, 1.46, 0.06
+   sf_hot, 1.95, 0.71, 0.073, 2.37, 2.30, 0.45, 2.04, 0.10
 
 The largest assisted Vgs is the write driver's pull-down on the kicked bitline (gate at VDD,
 source on NBL), and the largest forward body-source voltage is the NBL clamp, because NBL goes

@@ -24,15 +24,15 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - CLK is the access clock, short intervals come from kit delay cells, D is registered
        through a clock gate on writes only, and the read wordline closes one delay cell after
        SAE.
-     - ``current`` bench at tt with one supply source per block. Run: 0.380 mA against 0.3 mA with bit 15 extracted (sequencer 0.111, decoder and read timer 0.062, columns 0.207), not met and pending (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
+     - ``current`` bench at tt with one supply source per block. Run: 0.380 mA against 0.3 mA with bit 15 extracted (sequencer 0.113, decoder and read timer 0.068, columns 0.198) after the fifth attempt, not met and pending (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
    * - 2
      - Posedge-to-negedge transfers and weak output drive of the sequencer overlap PRE_B and
        WE at ss_cold.
      - Blocks flow_setup_slack, risks patterns_1v4
      - One access clock, each output one gate on registered or delayed-clock inputs, and a
        kit buffer sized for each control net.
-     - ``sequencer`` bench at tt and ss_cold (edge order counted). Run: no misordered, missing or glitching edge at either corner. In the schematic each control net is one node with a load for each column, so the far column sees the same edge as the near one. At ss_cold PRE_B falls 0.89 ns after WE, so the two never overlap, and PRE_B, WE and BOOST have edges of 0.26 to 0.30 ns (SAE 0.56 ns). The OpenROAD flow
-       is not built yet (pending).
+     - ``sequencer`` bench at every corner (edge order counted), project rows sequencer_order, _pulses, _glitches and _data. Run: no misordered, missing or glitching edge at any corner. In the schematic each control net is one node with a load for each column, so the far column sees the same edge as the near one. At ss_cold PRE_B falls 0.50 ns after WE falls, so the two never overlap. With the drawn column's wiring the edges at ss_cold are 0.32 ns on PRE_B, 0.69 ns on WE and 0.53 ns on BOOST, over the plan's 0.3 ns (design failure note Control edges slow with the extracted wiring). The OpenROAD flow
+       is built: flow_route 0 violations, setup slack 0.119 ns and hold slack 0.164 ns, met (fresh-clone CI run of bed607b).
    * - 3
      - A kick that follows VDD times one MIM cannot hold the boost window over the cap
        corners.
@@ -236,7 +236,8 @@ revision. No limit was eased.
      - DIN and Q are drawn as full-pitch tracks, so two columns side by side short them.
      - Blocks the macro's layout
      - DIN and Q end inside the column and leave on their own vertical tracks.
-     - Not built yet: it belongs to the drawing of the whole macro (pending).
+     - Not built yet: it belongs to the drawing of the whole macro, which the specification does
+       not ask for (one column is drawn, and it stands alone), so it has no pending row.
    * - 25
      - SAE fired only if the replica tripped before WLEN fell, because the replica row was
        gated by WLEN; nothing held the 1.0 to 1.3 ns margin.
@@ -260,12 +261,13 @@ Smaller points of the same review:
 
 - The BOOST release was checked only at the sequencer's pins. The ``boost`` bench now prints the
   time from WL15 falling below 10% of VDD at bit 15 to the kick plate's rise, held by the project
-  row boost_release (at least 0.1 ns, every corner at 1.4 and 1.95 V). Run: 0.52 to 1.47 ns.
+  row boost_release (at least 0.1 ns, every corner at 1.4 and 1.95 V). Run: 0.55 to 1.49 ns.
 - DL and WE left the same clock edge. WE now rises from a delayed copy of the write clock, so DIN
   settles at bit 15 first, held by the project row data_before_write_enable (at least 0 ns).
-  Run: 0.069 to 0.216 ns ahead. The current it saves is smaller than the delay cell's own.
+  Run: 0.069 to 0.214 ns ahead. The current it saves is smaller than the delay cell's own.
 - Cg's plate and the kick risers lie over BL only (about 0.8 fF between BL and BLB). Not built
-  yet: it belongs to the redrawn column (pending).
+  yet: it belongs to the redrawn column, with the drawing of the whole macro, and has no pending
+  row, as no row of the specification is missed by it.
 - The offset bench drove SAE with a 0.1 ns edge. SAE now comes from the read timer itself, whose
   replica bitline trips and fires its own driver into the load of sixteen columns.
 - The decoder and array benches counted wordline pulses only above VDD/2. Both now count any
