@@ -1,6 +1,7 @@
 """Decks of the model: the access timing of the corner, the threshold sigmas, and the write margin circuit."""
 
 import dataclasses
+import pathlib
 import re
 
 import numpy as np
@@ -13,8 +14,8 @@ LEAD_NS = 1.0                    # precharge before the write's clock edge
 ACCESS_NS = 20.0                 # one period at 50 MHz; the cell is judged at the next rising edge
 PWL_TOLERANCE = 0.01            # fraction of VDD; margins within 1 mV of a 0.3% copy
 MAX_STEP_S = 500e-12            # with trtol=1, margins within 1.3 mV of a 20 ps step, at 40% of its time
-SIGMA_SAMPLES = 400
-SIGMA_CURRENT_A_PER_SQUARE = 100e-9
+SIGMA_COPIES = 500               # copies of each size in one deck, about 1.2 GB and 4 s
+SIGMA_SEEDS = tuple(range(101, 109))  # eight decks, 4000 copies of each size
 
 
 @dataclasses.dataclass
@@ -127,8 +128,9 @@ def simplify(times, values, tolerance):
     return times[kept], values[kept]
 
 
-def pwl(times, fractions, scale, tolerance=None):
-    """A PWL source text whose levels follow the parameter expression scale (for example vc).
+def pwl(times, fractions, scale, tolerance=None, flip=False):
+    """A PWL source text whose levels follow the parameter expression scale (for example vc), and
+    with flip, levels that become 1 - fraction when the deck's parameter flip is 1.
 
     Every corner of a PWL source is a breakpoint of the transient, so the recorded waveform is
     reduced to the corners that keep it within the tolerance.
@@ -139,32 +141,44 @@ def pwl(times, fractions, scale, tolerance=None):
         stamp = round(moment * 1e12)
         if stamp == last:
             continue
-        points.append(f"{stamp}p {{{fraction:.5f}*{scale}}}")
+        level = f"({fraction:.5f}*(1-2*flip)+flip)" if flip else f"{fraction:.5f}"
+        points.append(f"{stamp}p {{{level}*{scale}}}")
         last = stamp
     return "pwl(" + " ".join(points) + ")"
 
 
 # THRESHOLD SIGMA
-def sigma_deck(header, devices, out):
-    """Diode-connected copies of each distinct cell device at a constant current, kit mismatch on."""
-    lines = ["finassist model: threshold sigma of the cell devices", f".include {header}",
-             "* Mismatch on after the header, so each copy draws its own threshold with the fixed seed",
-             ".param MC_MM_SWITCH=1"]
+def own_seed(header_text, seed):
+    """The header with its mismatch seed replaced by the model's own.
+
+    ngspice takes the first .option seed that it reads, so the header's seed is removed rather than
+    overridden.
+    """
+    text, count = re.subn(r"(?im)^(\.options?\b.*?)\s+seed\s*=\s*\S+", r"\1", header_text)
+    if count > 1:
+        raise ValueError("the header sets the seed more than once")
+    return text + f"\n.option seed={seed}\n"
+
+
+def delvto_vector(label, index, device):
+    return f"@m.x{label}_{index}.m{device.kind}[delvto]"
+
+
+def sigma_deck(header_text, devices, seed, copies, mismatch=True):
+    """Copies of each distinct cell device, each copy's delvto printed. With mismatch, the kit's
+    mismatch is on and every copy draws its own; without, one copy of each size gives the nominal."""
+    lines = ["finassist model: delvto of the cell devices", own_seed(header_text, seed),
+             "* Mismatch switched after the header, so that each copy draws its own delvto",
+             f".param MC_MM_SWITCH={int(mismatch)}", "Vbias bias 0 0"]
+    prints = []
     for device in unique_sizes(devices):
         label = size_label(device)
-        current = SIGMA_CURRENT_A_PER_SQUARE * device.width / device.length
-        for index in range(SIGMA_SAMPLES):
-            node = f"{label}_{index}"
-            if "nfet" in device.kind:
-                lines += [f"X{node} {node} {node} 0 0 {device.kind} w={device.width} l={device.length}",
-                          f"I{node} 0 {node} dc {current:.4g}"]
-            else:
-                lines += [f"X{node} {node} {node} top top {device.kind} w={device.width} l={device.length}",
-                          f"I{node} {node} 0 dc {current:.4g}"]
-    lines += ["Vtop top 0 {vdd}", ".control", "op", "set wr_vecnames",
-              "wrdata " + str(out) + " " + " ".join(f"v({size_label(device)}_{index})"
-                                                   for device in unique_sizes(devices) for index in range(SIGMA_SAMPLES)),
-              ".endc", ".end"]
+        for index in range(copies if mismatch else 1):
+            lines.append(f"X{label}_{index} bias bias bias bias {device.kind} w={device.width} l={device.length}")
+            prints.append(f"print {delvto_vector(label, index, device)}")
+    # No analysis is run: the values are set when the netlist is read, and quit ends the batch run
+    # before ngspice reports a deck without one.
+    lines += [".control", *prints, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -180,45 +194,105 @@ def size_label(device):
     return f"{kind}{round(device.width * 1000)}x{round(device.length * 1000)}"
 
 
-def read_sigmas(path, devices):
-    """The standard deviation of the gate voltage at constant current, for each device."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        values = np.array(handle.readline().split(), dtype=float)
-    if len(names) != len(values) or len(values) == 0:
-        raise ValueError(f"{path}: garbled operating point")
-    by_name = dict(zip(names, values))
-    sigmas = []
-    for device in devices:
+@dataclasses.dataclass
+class Spread:
+    """The delvto shifts of one device size, less the nominal."""
+    shifts: np.ndarray
+
+    @property
+    def sigma(self):
+        return float(np.std(self.shifts, ddof=1))
+
+    @property
+    def mean(self):
+        return float(np.mean(self.shifts))
+
+    @property
+    def relative_error(self):
+        """Standard error of a Gaussian sample's standard deviation, as a fraction of it."""
+        return 1 / np.sqrt(2 * (len(self.shifts) - 1))
+
+
+def printed_delvto(text):
+    found = {}
+    for vector, value in re.findall(r"(?m)^\s*(@m\.\S+\[delvto\])\s*=\s*(\S+)\s*$", text):
+        if vector.lower() in found:
+            raise ValueError(f"{vector} printed twice")
+        found[vector.lower()] = float(value)
+    return found
+
+
+def read_delvto(text, nominal_text, devices, copies):
+    """Each copy's delvto less the nominal, by device size, from a sigma deck's printout and that of
+    the deck without mismatch."""
+    found, nominal = printed_delvto(text), printed_delvto(nominal_text)
+    spreads = {}
+    for device in unique_sizes(devices):
         label = size_label(device)
-        gates = np.array([by_name[f"v({label}_{index})"] for index in range(SIGMA_SAMPLES)])
-        sigmas.append(float(np.std(gates, ddof=1)))
-    return np.array(sigmas)
+        reference = nominal.get(delvto_vector(label, 0, device).lower())
+        if reference is None:
+            raise ValueError(f"{label}: no nominal delvto")
+        missing = [index for index in range(copies) if delvto_vector(label, index, device).lower() not in found]
+        if missing:
+            raise ValueError(f"{label}: no delvto for {len(missing)} copies, the first {missing[0]}")
+        spreads[label] = np.array([found[delvto_vector(label, index, device).lower()] for index in range(copies)]) - reference
+    return spreads
+
+
+def sigmas_of(spreads, devices):
+    """The Spread of each cell device, in the order of the devices."""
+    return [Spread(spreads[size_label(device)]) for device in devices]
 
 
 # WRITE MARGIN
+def unselected_cells(netlist_text):
+    """The fifteen unselected cells as one bitcell whose kit devices carry m=15.
+
+    They are nominal and alike, so their nodes move together and one cell of fifteenfold devices is
+    the same circuit with a sixth of the devices. ngspice honours m on the kit's device
+    subcircuits here: eight margins in both directions matched fifteen separate cells exactly and
+    moved by 10 to 23 mV with m=1.
+    """
+    lines = subckt_lines(netlist_text, "bitcell")
+    cell = [re.sub(r"(?i)^\.subckt\s+bitcell\b", ".subckt unselected_cells", lines[0])]
+    for line in lines[1:-1]:
+        if line.upper().startswith("X"):
+            line = line.split("$")[0].rstrip() + f" m={UNSELECTED_CELLS}"
+        cell.append(line)
+    return cell + [".ends unselected_cells"]
+
+
 def margin_deck(header, netlist, root, timing, vdd):
-    """One cell written to 0 through the write driver, fifteen unselected cells holding 1 on BL."""
+    """One cell written through the write driver, fifteen unselected cells holding the value that the
+    kick attacks. With flip=0 the cell holds 1 and a 0 is written (BL kicked), with flip=1 it holds 0
+    and a 1 is written (BLB kicked)."""
     sources = {"wl15": "Vwl wl", "pre_b": "Vpre pre_b", "we": "Vwe we", "boost": "Vboost boost", "dl15": "Vdin din"}
     scales = {"boost": "vc*assist"}
     lines = ["finassist model: write margin of one cell", f".include {header}", f".include {netlist}",
              f".include {root}/cells/column_wires.sp",
-             f".param vc={vdd} assist=1",
-             "* A tight truncation error rather than a short maximum step keeps the margin to 1 mV",
-             ".option trtol=1",
+             f".param vc={vdd} assist=1 flip=0",
+             "* A tight truncation error rather than a short maximum step keeps the margin to 1 mV. Device",
+             "* bypass moved no margin by more than the 1 mV bisection at eight points and saves a quarter",
+             "* of the time.",
+             ".option trtol=1 bypass=1",
              "Vc vc 0 {vc}", "Vss vss 0 0",
              "* Ground of the write driver alone, raised until the write fails",
              "Vg vg 0 0"]
     for net, source in sources.items():
         times, fractions = timing[net]
-        lines.append(f"{source} 0 {pwl(times, fractions, scales.get(net, 'vc'))}")
+        if net == "dl15":
+            # The recorded data falls for the write of 0; the write of 1 takes its mirror image.
+            lines.append(f"{source} 0 {pwl(times, fractions, 'vc', flip=True)}")
+        else:
+            lines.append(f"{source} 0 {pwl(times, fractions, scales.get(net, 'vc'))}")
     lines.append("Xcell0 bl blb wl vc vss bitcell")
-    lines += [f"Xcell{row} bl blb vss vc vss bitcell" for row in range(1, UNSELECTED_CELLS + 1)]
+    lines += unselected_cells(pathlib.Path(netlist).read_text())
+    lines.append("Xcells bl blb vss vc vss unselected_cells")
     lines += ["Xpre bl blb pre_b vc precharge",
               "Xdriver bl blb din we boost vc vg write_driver",
               "Xsense bl blb vss q vc vss sense_amp",
               "Xwires bl blb " + " vss" * 16 + " pre_b we boost vss din q vc vss column_wires"]
-    # The written cell starts at 1, and every unselected cell holds 1 on BL, the side the kick attacks.
-    lines += [f".ic v(xcell{row}.q)={{vc}} v(xcell{row}.qb)=0" for row in range(UNSELECTED_CELLS + 1)]
+    # Every cell starts on the side that the kick attacks, the written one included.
+    lines += [f".ic v({cell}.q)={{vc*(1-flip)}} v({cell}.qb)={{vc*flip}}" for cell in ("xcell0", "xcells")]
     lines.append(".end")
     return "\n".join(lines) + "\n"

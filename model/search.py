@@ -1,4 +1,4 @@
-"""Variable-radius search for the most probable failure point, on the fitted margin."""
+"""Variable-radius search for the most probable failure points, on the fitted margin."""
 
 import numpy as np
 
@@ -56,31 +56,100 @@ def nearest_on_edge(margin, start, steps=200, tolerance=1e-7):
     return point
 
 
-def most_probable_failure(margin, dimension, rng, radius=5.0, samples=4000, grow=1.5, largest=40.0,
-                          shrink=0.5, smallest=0.01):
-    """Sample a ball around the origin, widened until it holds a failure, then balls around the
-    closest failure, narrowed each time that they hold no closer one."""
-    if margin(np.zeros(dimension)) <= 0:
-        return np.zeros(dimension)
-    best = None
-    while best is None:
+def first_failures(margin, dimension, rng, radius, samples, grow, largest):
+    """Failing samples of a ball around the origin, widened until it holds some, and of the next
+    wider ball. The first such ball can stop short of a second region only a little farther out,
+    or hold a few samples of it at most, so the wider ball is drawn as well."""
+    while True:
         points = radius * in_ball(rng, samples, dimension)
-        best = closest_failure(points, margin(points))
-        if best is None:
-            radius *= grow
-            if radius > largest:
-                raise NoFailure(f"no failure within {largest} sigma")
+        failing = points[np.asarray(margin(points)) <= 0]
+        if len(failing):
+            break
+        radius *= grow
+        if radius > largest:
+            raise NoFailure(f"no failure within {largest} sigma")
+    points = radius * grow * in_ball(rng, samples, dimension)
+    return np.vstack([failing, points[np.asarray(margin(points)) <= 0]])
+
+
+def unit(points):
+    return points / np.linalg.norm(points, axis=-1, keepdims=True)
+
+
+def group_by_direction(points, angle):
+    """The nearest point of each group, nearest first. A group is the nearest point not yet grouped
+    and every other one within the angle of it."""
+    points = points[np.argsort(np.linalg.norm(points, axis=1))]
+    directions = unit(points)
+    free = np.ones(len(points), dtype=bool)
+    starts = []
+    while free.any():
+        first = np.flatnonzero(free)[0]
+        starts.append(points[first])
+        free &= directions @ directions[first] < np.cos(np.radians(angle))
+    return starts
+
+
+def local_search(margin, best, rng, samples, shrink, smallest, found=()):
+    """Balls around the closest failure, narrowed each time that they hold no closer one. None once
+    a ball holds a point already found that is nearer than the best, since the search would end there."""
     radius = np.linalg.norm(best) / 2
     while radius > smallest:
-        points = best + radius * in_ball(rng, samples, dimension)
+        if any(np.linalg.norm(point - best) < radius and np.linalg.norm(point) < np.linalg.norm(best)
+               for point in found):
+            return None
+        points = best + radius * in_ball(rng, samples, len(best))
         candidate = closest_failure(points, margin(points))
         if candidate is not None and np.linalg.norm(candidate) < np.linalg.norm(best):
             best = candidate
         else:
             radius *= shrink
+    return best
+
+
+def onto_edge(margin, best):
+    """The sampled failure moved onto the edge, then polished if that brings it nearer."""
     sampled = edge_on_ray(margin, best)
     polished = nearest_on_edge(margin, sampled) * 1.001
     if margin(polished) > 0:
         return sampled
     polished = edge_on_ray(margin, polished)
     return polished if np.linalg.norm(polished) < np.linalg.norm(sampled) else sampled
+
+
+def failure_points(margin, dimension, rng, within=1.0, radius=5.0, samples=4000, grow=1.5, largest=40.0,
+                   shrink=0.5, smallest=0.01, angle=45.0, most=8, same=0.05):
+    """Local failure points no more than within sigma farther out than the nearest, nearest first.
+
+    The failing samples of the first balls are grouped by direction, and a local search runs from
+    the nearest sample of each group, so a second failure region is kept beside the nearest.
+    """
+    if margin(np.zeros(dimension)) <= 0:
+        return [np.zeros(dimension)]
+    failing = first_failures(margin, dimension, rng, radius, samples, grow, largest)
+
+    # local searches, one per direction
+    found = []
+    for start in group_by_direction(failing, angle):
+        if len(found) == most:
+            break
+        if any(unit(start) @ unit(point) >= np.cos(np.radians(angle)) for point in found):
+            continue
+        best = local_search(margin, start, rng, samples, shrink, smallest, found)
+        if best is not None:
+            found.append(onto_edge(margin, best))
+
+    # merge and keep the near ones
+    found.sort(key=np.linalg.norm)
+    kept = []
+    for point in found:
+        if all(np.linalg.norm(point - other) > same for other in kept):
+            kept.append(point)
+    nearest = np.linalg.norm(kept[0])
+    return [point for point in kept if np.linalg.norm(point) <= nearest + within]
+
+
+def most_probable_failure(margin, dimension, rng, radius=5.0, samples=4000, grow=1.5, largest=40.0,
+                          shrink=0.5, smallest=0.01):
+    """The nearest of the local failure points."""
+    return failure_points(margin, dimension, rng, 0.0, radius, samples, grow, largest, shrink, smallest)[0]
