@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots ber-curve ledger flow clean
+.PHONY: all tables sequencer stimulus layout typ test crossings logic-bench reset-test plots ber-curve assist-range ledger flow clean
 
 all: sequencer
 
@@ -74,6 +74,13 @@ ber-curve: sequencer layout
 	signoff sim sweeps/plots.toml ber_curve --corner $(CURVE_CORNER) --out build/plots/curve -j 1
 	$(PYTHON) scripts/plot_error_rate.py build/plots/curve/spec/ber_curve/$(CURVE_CORNER)/command.log doc/write_error_rate.png \
 		--title "error model, $(CURVE_CORNER) at -40 C, access timing of 1.4 V"
+
+# The model's unassisted error rate at a raised supply, at the slow and hardest write corners.
+ASSIST_SUPPLY = 1.6
+
+assist-range: sequencer layout
+	signoff sim sweeps/plots.toml assist_range --corner ss_cold,fs_cold --at vdd=$(ASSIST_SUPPLY) --at temp=-40,85 \
+		--out build/plots/assist_range -j 4
 
 # The energy ledger of a write and a read at tt, outside sign-off.
 ledger: sequencer layout

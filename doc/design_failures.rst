@@ -610,3 +610,84 @@ temp=-40`` (run on 2026-12-24) settled after ten refits at 13.371 sigma, write_b
 the run at 1.3 V at 12.002 sigma. This does not make the search find the nearer of two regions;
 a search from several starts with a mixture of importance samples is the fix, and it belongs to
 the error model's own repair (both write directions, every failure region).
+
+The repair of the error model (2026-12-25) replaced that fix. The search now starts from several
+directions and keeps every local failure point within 1 sigma of the nearest, importance sampling
+draws from a mixture centred on all of them, and the refits end once the nearest point's distance
+changes by less than 0.05 sigma from the second refit on. The last rule is what ends the search
+at ss_cold, -40 C: the nearest point slides by 0.3 to 1.3 sigma along a flat valley of the
+failure edge from refit to refit while its distance changes by less than 0.1 sigma.
+
+Error model: threshold sigmas from the gate voltage
+---------------------------------------------------
+
+The model took each device's threshold sigma from the spread of the gate voltage of 400
+diode-connected copies at 100 nA per square, and applied it as a shift of ``delvto``. The kit's
+mismatch acts on ``delvto`` alone, and the gate voltage at constant current moves by less than
+``delvto`` because of DIBL, by an amount that depends on the corner and temperature. The pass
+gate's sigma came out at 52.9 to 58.1 mV over the corners and seeds, against 55.4 mV from the
+kit's expression, and 400 copies carry 3.5% of sampling error.
+
+Fix: each copy's ``delvto`` is printed, less the nominal, over 4000 copies of each size drawn with
+the model's own seeds (the header's seed is removed from those decks, since ngspice keeps the
+first seed it reads). The run gives 55.88, 24.11 and 23.45 mV for the pass gate, pull-down and
+pull-up at every corner, within 1% of the kit's 55.45, 24.33 and 23.33 mV, and a test holds the
+0.42/0.15 NMOS and PMOS to the kit's expression within 2%. The sampling error (1.1%) is carried
+into an interval on every distance and rate.
+
+Error model: one write direction
+--------------------------------
+
+The margin deck only wrote a 0 into a cell holding 1, with BL kicked. The write of a 1 puts the
+other side's devices in the failing roles and kicks BLB, whose wiring differs from BL's, so its
+failure region lies at a different distance and was never sampled.
+
+Fix: the same deck runs both directions, chosen by a parameter that sets the initial states, the
+mirrored data waveform and which bitline is watched. Each direction is fitted and searched as its
+own surface and the two rates are summed. At fs_cold, 85 C the two distances differ by
+0.06 sigma.
+
+Error model: the ground knob beyond the kick window
+---------------------------------------------------
+
+At the reduced supply of the Monte Carlo check the bisection lowered the write driver's ground
+as far as -1.5 V to find a failing cell's margin. The kicked bitline then goes far below the
+-0.40 V end of the kick window, the drain junctions forward-bias and the driver's logic sees its
+0 V input as partly high, so those margins came from another circuit and entered the fit.
+
+Fix: the ground stops where the nominal cell's kicked bitline reaches -0.40 V (found by secant
+steps once for each supply, mode and direction, about -0.24 V at fs_cold, 85 C with assist). A
+design point whose write fails even there is moved halfway towards the origin, at most twice, and
+is otherwise left out of the fit.
+
+Error model: a bisection step finer than asked
+----------------------------------------------
+
+The margin's bisection halves a bracket that starts at 4 or 16 mV, so the bracket reaches exactly
+the 1 mV resolution, and rounding left it a hair wider. Every margin therefore took one transient
+more than asked (one in six or seven) and came out to 0.5 mV.
+
+Fix: the loop ends when the bracket is within a part in 10^9 of the resolution. A test bisects a
+known edge from either side to half the resolution.
+
+Error model: both directions over the CPU budget
+------------------------------------------------
+
+The first run with both write directions, the several-start search, the knob floor and the added
+checks took 741 s on one core at fs_cold, 85 C (964 transients at about 0.6 s), and about 11.5
+minutes at ss_cold, -40 C with seven runs at once, against the 10 minutes allowed. The first
+design was repeated for every surface, the supply search for the Monte Carlo check took up to
+six supplies of three margins each, and each transient simulated fifteen unselected cells, 90 of
+the deck's devices, that never change.
+
+Fix, each measured on the same eight margins or runs:
+
+- The fifteen unselected cells are one cell whose kit devices carry m=15. The margins came out the
+  same, and a transient took a fifth of the time.
+- Device bypass in the margin deck: no margin moved by more than the 1 mV bisection, and a
+  transient took a quarter less.
+- Every surface after the first borrows the earlier surface's shape and measures only its leading
+  axes, and the supply search takes secant steps on one margin instead of a parabola through
+  three.
+
+The six sign-off runs then took 4.5 to 5.5 minutes each with seven runs at once.

@@ -51,7 +51,8 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - The margin is the largest rise of the write driver's ground for which the cell still
        holds the written value at the end of the access, found by bisection.
      - ``model`` bench at ss_cold and fs_cold, -40 and 85 C (doc/error_model.rst). Run, met:
-       write_ber, mpfp_agreement (0.5 to 1.5 mV) and mc_is_agreement (0.961 to 1.016).
+       write_ber, mpfp_agreement (0.5 to 3.5 mV) and mc_is_agreement (0.970 to 0.991), both
+       write directions.
    * - 6
      - Outputs unknown after reset, and an unregistered ASSIST can release a kick under an open
        wordline.
@@ -199,8 +200,8 @@ error model, waits for the model. No limit was eased.
        the access timing of the corner recorded at the corner's supply. The run prints the supply
        of the Monte Carlo check and the failure-point distance with and without assist.
      - ``model`` bench at ss_cold and fs_cold, -40 and 85 C (doc/error_model.rst). Run, met: the Monte Carlo
-       check ran at 0.97 to 1.05 V with mc_is_ratio 0.961 to 1.016, and the failure point lies
-       8.7 to 13.4 sigma out with assist and 4.1 to 6.9 sigma without, at 1.4 V.
+       check ran at 0.96 to 1.05 V with mc_is_ratio 0.970 to 0.991, and the failure point lies
+       9.0 to 13.8 sigma out with assist and 4.2 to 7.0 sigma without, at 1.4 V.
 
 Review of the built macro
 -------------------------
@@ -208,8 +209,7 @@ Review of the built macro
 Once every part of the specification was built, the macro was reviewed again by reading its
 netlists, layout, benches, error model and datasheet and by runs of decks the project does not
 hold. Cases 23 to 26 and the smaller points that follow come from the circuits and benches, and
-cases 27 to 30, on the error model, from the same review. Rows 27 to 30 wait for the model's next
-revision. No limit was eased.
+cases 27 to 30, on the error model, from the same review. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +256,54 @@ revision. No limit was eased.
        write driver, with the real sequencer on PRE_B and the other columns' loads.
      - Project rows current_reads, patterns_100mhz and precharge_restore (``restore`` at every
        corner).
+   * - 27
+     - The threshold sigmas were the spread of a diode-connected device's gate voltage, which
+       DIBL shrinks, applied as shifts of ``delvto``, and 400 copies carry 3.5% of sampling
+       error. The pass gate's sigma was 5% below the kit's 55.4 mV at some corners.
+     - Degrades write_ber
+     - Each copy's ``delvto`` is read back less the nominal, over 4000 copies of each size with the
+       model's own seeds, and the sampling error is carried into an interval on every distance
+       and rate.
+     - tests/test_model_sigma.py holds the 0.42/0.15 NMOS and PMOS to the kit's expression within
+       2%; the ``model`` bench prints each sigma and the intervals. Run, met: 55.88, 24.11 and
+       23.45 mV for the pass gate, pull-down and pull-up (kit 55.45, 24.33, 23.33 mV), 1.1%
+       standard error, and the fs_cold, 85 C distance 8.96 sigma within 8.77 to 9.16.
+   * - 28
+     - Only the write of 0 into a cell holding 1 was simulated, and the search followed one point
+       at a time, so it could settle on the farther of two failure regions.
+     - Degrades write_ber
+     - Both write directions are fitted and searched as their own surfaces and their rates summed.
+       The search starts from several directions, keeps every local point within 1 sigma of the
+       nearest, and importance sampling draws from a mixture centred on all of them.
+     - Two-region tests in tests/test_model.py (a 7.5 and 8.5 sigma pair of lobes, and two
+       half-spaces at 6.0 and 6.3 sigma that the earlier single-start search and its single
+       centre missed by 16%); each direction's distance printed. Run, met: the two directions
+       lie within 0.25 sigma of each other at every point, and their sum is 1.1 to 2.1 times the
+       nearer one's rate.
+   * - 29
+     - The Monte Carlo check compared plain and importance sampling on one refitted surface near
+       3 sigma, which cannot fail on a wrong model at 1.4 V, and at the reduced supply the
+       bisection drove the write driver's ground to -1.5 V, outside the circuit that the macro
+       is.
+     - Degrades mc_is_agreement
+     - The ground stops where the kicked bitline reaches -0.40 V, and points beyond it stay out of
+       the fit. Two printed checks are added: plain Monte Carlo against importance sampling on
+       the 1.4 V surfaces with the sigmas scaled up until failures are common, and twenty
+       importance samples simulated as transistors against the model's pass or fail.
+     - ``model`` bench, every run, printed. Run: the scaled check agrees within 2% (0.982 to
+       1.006) at all six points. The transistor check disagrees on 0 or 1 of 20 samples at the
+       four sign-off points, and on 2 of 20 at the ss_cold, 85 C, 1.3 V stretch point, where one
+       sample lies 16.6 mV inside the model's pass region (doc/error_model.rst). The ground
+       stopped at about -0.24 V at fs_cold, 85 C with assist.
+   * - 30
+     - The datasheet and README quoted rates down to 1e-41 as plain figures, from failure points
+       9 to 13 sigma out, where the pass gate's shift is far outside the range over which the
+       kit's mismatch was fitted, for one write direction.
+     - Honesty of figures
+     - The datasheet and README give write_ber as below 1e-9 with the failure distance in sigma and
+       its interval, say that it extrapolates the kit's Gaussian mismatch and covers both write
+       directions, and leave the exact rates to doc/error_model.rst with their assumptions.
+     - Datasheet and README read against the model runs of the CI run. Done.
 
 Smaller points of the same review:
 

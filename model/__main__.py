@@ -145,6 +145,24 @@ def transistor_check(results, cell, vdd, seed):
     return disagreements
 
 
+def report(results, prefix, distance, ends):
+    """The summed rate of both write directions, its intervals and each direction's distance."""
+    total = sum(result.probability.probability for result in results)
+    error = np.sqrt(sum((result.probability.probability * result.probability.relative_error) ** 2
+                        for result in results)) / total
+    nearest = min(range(len(results)), key=lambda direction: results[direction].distance)
+    say(f"{prefix} = {total:.4g}")
+    say(f"{prefix}_low = {sum(end[2] for end in ends):.4g}")
+    say(f"{prefix}_high = {sum(end[3] for end in ends):.4g}")
+    say(f"{prefix}_relative_error = {error:.3g}")
+    say(f"{distance} = {results[nearest].distance:.3f}")
+    say(f"{distance}_near = {ends[nearest][0]:.3f}")
+    say(f"{distance}_far = {ends[nearest][1]:.3f}")
+    for direction, result in enumerate(results):
+        say(f"{prefix}_write{direction} = {result.probability.probability:.4g}")
+        say(f"{distance.replace('_sigma', '')}_write{direction}_sigma = {result.distance:.3f}")
+
+
 def main():
     started = time.monotonic()
     header, netlist, folder, vdd = environment()
@@ -199,6 +217,21 @@ def main():
         session.close()
         return
 
+    if "--unassisted" in sys.argv[1:]:
+        try:
+            unassisted = both_directions(margin_of, cell, vdd, False, (SEEDS["unassisted"], SEEDS["unassisted"] + 10),
+                                         name="unassisted")
+        except (margin.MarginError, search.NoFailure, flow.NotSettled, ngspice.SimulationError, ValueError) as error:
+            session.close()
+            raise SystemExit(f"model: {error}")
+        session.close()
+        for direction, result in enumerate(unassisted):
+            describe(f"unassisted write of {direction}", result, devices, sigmas)
+        say(f"model: {len(runs)} transistor margins, {cell.transients} transients, {time.monotonic() - started:.0f} s")
+        report(unassisted, "write_ber_unassisted", "failure_distance_unassisted_sigma",
+               [flow.interval(result, relative_error, SEEDS["interval"]) for result in unassisted])
+        return
+
     try:
         assisted = both_directions(margin_of, cell, vdd, True, (SEEDS["assisted"], SEEDS["assisted"] + 10),
                                    name="assisted")
@@ -244,23 +277,8 @@ def main():
     say("model: every figure below comes from the error model (importance sampling or plain Monte Carlo "
         "of the quadratic fits), except mpfp_error_mv and transistor_check_disagreements, which compare it "
         "with transistor runs; intervals hold every threshold sigma at the ends of its 95% interval")
-    for name, results, prefix in (("assisted", assisted, "write_ber"), ("unassisted", unassisted, "write_ber_unassisted")):
-        total = sum(result.probability.probability for result in results)
-        error = np.sqrt(sum((result.probability.probability * result.probability.relative_error) ** 2
-                            for result in results)) / total
-        nearest = min(range(2), key=lambda direction: results[direction].distance)
-        near, far = ends[name][nearest][0], ends[name][nearest][1]
-        distance = "failure_distance_sigma" if name == "assisted" else "failure_distance_unassisted_sigma"
-        say(f"{prefix} = {total:.4g}")
-        say(f"{prefix}_low = {sum(end[2] for end in ends[name]):.4g}")
-        say(f"{prefix}_high = {sum(end[3] for end in ends[name]):.4g}")
-        say(f"{prefix}_relative_error = {error:.3g}")
-        say(f"{distance} = {results[nearest].distance:.3f}")
-        say(f"{distance}_near = {near:.3f}")
-        say(f"{distance}_far = {far:.3f}")
-        for direction, result in enumerate(results):
-            say(f"{prefix}_write{direction} = {result.probability.probability:.4g}")
-            say(f"{distance.replace('_sigma', '')}_write{direction}_sigma = {result.distance:.3f}")
+    report(assisted, "write_ber", "failure_distance_sigma", ends["assisted"])
+    report(unassisted, "write_ber_unassisted", "failure_distance_unassisted_sigma", ends["unassisted"])
     say(f"mpfp_error_mv = {max(result.error_v for result in assisted) * 1e3:.2f}")
     say(f"mc_supply_v = {supply:.3f}")
     say(f"mc_write_ber = {plain.probability:.4g}")

@@ -95,11 +95,11 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 | data_before_write_enable (project row) | at least 0 ns | 0.069 ns (ff_hot, 1.95 V) to 0.214 ns (ss_cold, 1.4 V), DIN settled at bit 15 before WE | boost, every corner at 1.4 and 1.95 V |
 | sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
 | decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
-| write_ber | at most 1e-9 | 1.5e-18 (fs_cold, 85 C, 8.69 sigma) to 1.8e-41 (ss_cold, -40 C, 13.37 sigma), from the model | model, ss_cold and fs_cold at -40 and 85 C |
-| mpfp_agreement | at most 20 mV | 0.5 to 1.5 mV, model against schematic transistors | model, the same four runs |
-| mc_is_agreement | 0.5 to 2.0 | 0.961 to 1.016, at a cell supply of 0.97 to 1.05 V, from the model | model, the same four runs |
-| write_ber_1v3 (stretch) | at most 1e-9 | 8.9e-34 (-40 C) and 2.9e-25 (85 C), from the model | model, ss_cold at 1.3 V |
-| write_ber_no_assist (stretch) | at most 1e-9 | 3.8e-12 (-40 C) and 2.1e-10 (85 C) at ss_cold, from the model | model, ss_cold |
+| write_ber | at most 1e-9 | below 1e-9 at every run: the nearest failure point over both write directions lies 8.96 sigma out at fs_cold, 85 C (8.77 to 9.16 sigma over the 95% interval of the threshold sigmas) and 10.2 to 13.8 sigma at the other three; an extrapolation of the kit's Gaussian mismatch, from the model | model, ss_cold and fs_cold at -40 and 85 C |
+| mpfp_agreement | at most 20 mV | 0.5 to 3.5 mV, model against schematic transistors | model, the same four runs |
+| mc_is_agreement | 0.5 to 2.0 | 0.970 to 0.991, at a cell supply of 0.96 to 1.05 V, from the model | model, the same four runs |
+| write_ber_1v3 (stretch) | at most 1e-9 | below 1e-9: 12.3 sigma (-40 C) and 10.6 sigma (85 C), from the model | model, ss_cold at 1.3 V |
+| write_ber_no_assist (stretch) | at most 1e-9 | 1.0e-12 (-40 C, 7.02 sigma) and 1.5e-10 (85 C, 6.36 sigma) at ss_cold, both write directions, from the model; at fs_cold, where it is not judged, 7.8e-7 and 2.3e-5 | model, ss_cold |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic (Icarus testbench, kit cell models, delay cell 0.45 and 0.68 ns) |
 | sequencer_reset | 0 unknown outputs | 0 over twelve release points | reset (Icarus) |
 | flow_route | 0 violations | 0 | flow (stock OpenROAD flow, sky130hd) |
@@ -107,7 +107,11 @@ table is written to build/signoff/finassist/spec/table.md. signoff's table calls
 | flow_hold_slack | at least 0 ns | 0.164 ns (ff_100C_1v95) | flow, the same corners |
 
 The model rows come from the model bench's runs in the same CI run, with fixed seeds, and are
-listed in doc/error_model.rst. The datasheet is doc/datasheet.md.
+listed in doc/error_model.rst with their exact rates and assumptions. Each model run simulates
+both write directions and sums their rates, and prints the failure distance with its interval
+over the sampling error of the threshold sigmas (4000 copies of each device). The rates lie 9 to
+14 sigma out, far beyond the range over which the kit's mismatch was fitted, so the table gives
+the distance rather than the rate. The datasheet is doc/datasheet.md.
 
 Rows that are not met are listed in signoff/pending. The supply current misses its limit after
 five recorded attempts (doc/design_failures.rst, Supply current over its limit). The energy ledger
@@ -116,7 +120,9 @@ of a write and a read, block by block and net by net, is doc/energy_ledger.rst.
 Outside sign-off:
 
 - A cell whose pass gate and pull-down on the discharging side were both shifted to 3.5 sigma of
-  low read current (threshold sigma 58.4 mV and 23.8 mV, measured from the kit's mismatch at tt)
+  low read current (threshold sigma 58.4 mV and 23.8 mV, from the gate-voltage method that the error
+  model used before; the kit's ``delvto`` sigmas are 55.9 and 24.1 mV, so the shifts are 3.7 and
+  3.5 sigma of those)
   read correctly at 1.4 V on the present read path, with a split at SAE of 221 mV at ss_cold,
   126 mV at fs_cold and 113 mV at ff_hot (`signoff sim signoff/finassist.toml weak_read
   --schematic --corner C --at vdd=1.4`, one run at each corner, 2026-12-24). The shifts are set on
@@ -147,7 +153,8 @@ pending list.
 | `make flow` | the sequencer through the stock OpenROAD flow, with slack at the slow and fast corners |
 | `make ledger` | the energy ledger of a write and a read at tt (about 10 minutes), printed as the table of doc/energy_ledger.rst |
 | `make plots` | the write and read waveforms of the datasheet (needs matplotlib) |
-| `make ber-curve` | the model's error rate against supply, with and without assist (about 10 minutes, needs matplotlib) |
+| `make ber-curve` | the model's error rate against supply, with and without assist (about 15 minutes, needs matplotlib) |
+| `make assist-range` | the model's unassisted error rate at 1.6 V at ss_cold and fs_cold, for the supply above which ASSIST low is recommended (about 3 minutes on four cores) |
 
 `.ci/run` installs what the tests use and calls `make test`.
 

@@ -68,6 +68,38 @@ voltages has not been evaluated. The forward current of the junctions on the kic
 NBL is 0.040 uA per column at ff_hot and 0.039 uA at sf_hot (``disturb`` bench, at the deepest
 kick), against the plan's 1 uA.
 
+## Write error rate and the assist
+
+The assisted write bit error rate at 1.4 V is below the specification's 1e-9 at ss_cold and
+fs_cold, at -40 and 85 C. It comes from the error model (doc/error_model.rst), fitted to
+schematic transistor runs of one cell and its write path in both write directions, with the
+access timing of the corner. The table gives the distance of the nearest failure point in sigma
+of the six threshold shifts, and its range when every threshold sigma is taken at either end of
+its 95% interval (4000 mismatch copies of each device):
+
+| Corner at 1.4 V | With assist | Without assist |
+|---|---|---|
+| ss_cold, -40 C | 13.8 sigma (13.5 to 14.1) | 7.0 sigma (6.9 to 7.2) |
+| ss_cold, 85 C | 11.6 sigma (11.3 to 11.8) | 6.4 sigma (6.2 to 6.5) |
+| fs_cold, -40 C | 10.2 sigma (9.9 to 10.4) | 4.9 sigma (4.8 to 5.0) |
+| fs_cold, 85 C | 9.0 sigma (8.8 to 9.2) | 4.2 sigma (4.1 to 4.3) |
+
+A distance of 6.0 sigma corresponds to 1e-9 for a single linear failure region. At 9 to 14 sigma
+the written side's pass gate is shifted by 0.44 to 0.74 V, far outside the range over which the
+kit's mismatch model was fitted, so the assisted rate is an extrapolation of the kit's Gaussian
+mismatch and is given here only as below the limit. It covers the write of 0 and the write of 1,
+summed. The exact rates and their assumptions are in the error model note.
+
+Without assist the rate at 1.4 V is over 1e-9 at fs_cold (2.3e-5 at 85 C) and below it at
+ss_cold (1.5e-10 at 85 C). Raising the supply helps the unassisted write: at fs_cold, 85 C, its
+hardest point, the model gives 9.2e-9 at 1.6 V and 2.4e-10 at 1.7 V (``make assist-range``,
+both directions). An assisted write, on the other hand, puts more than 1.95 V across some devices
+from about 1.6 V (interpolated between the 1.4 and 1.95 V figures above), while ASSIST low keeps
+them within 1.95 V up to about 1.85 V. ASSIST low is therefore recommended for supplies from
+1.7 V up, where its error rate is below 1e-9 at both slow corners (run at 85 C at 1.7 V; at
+-40 C it is below 1e-9 already at 1.6 V). Between 1.6 and 1.7 V neither mode meets both aims,
+and above 1.85 V neither keeps every device within 1.95 V.
+
 ## Operation
 
 The sequencer registers A, WEN, CEN and ASSIST at the rising edge of CLK, and D as well on a
@@ -157,17 +189,17 @@ The logic and flow figures are from the Icarus testbenches and the OpenROAD flow
 | boost_window | -0.40 to -0.15 V | -0.200 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
 | sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), SAE fired by the read timer | offset, tt, 40 mismatch samples | extracted column |
-| write_ber | at most 1e-9 | 1.5e-18 (fs_cold, 85 C, 8.69 sigma) to 1.8e-41 (ss_cold, -40 C, 13.37 sigma) | model, ss_cold and fs_cold at -40 and 85 C | model |
+| write_ber | at most 1e-9 | below 1e-9; nearest failure point 8.96 sigma out at fs_cold, 85 C (8.77 to 9.16 sigma), 10.2 to 13.8 sigma elsewhere, both write directions | model, ss_cold and fs_cold at -40 and 85 C | model |
 | supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met; 0.317 mA with ASSIST low | current, tt 1.8 V, 100 MHz | bit 15 extracted |
-| mpfp_agreement | at most 20 mV | 0.5 to 1.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
-| mc_is_agreement | ratio 0.5 to 2.0 | 0.961 to 1.016, at 0.97 to 1.05 V | model, ss_cold and fs_cold at -40 and 85 C | model |
+| mpfp_agreement | at most 20 mV | 0.5 to 3.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
+| mc_is_agreement | ratio 0.5 to 2.0 | 0.970 to 0.991, at 0.96 to 1.05 V | model, ss_cold and fs_cold at -40 and 85 C | model |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic, the sequencer testbench in Icarus, delay cell 0.45 and 0.68 ns | RTL with the kit's cell models |
 | sequencer_reset | 0 unknown outputs | 0, twelve release points | reset, the reset test in Icarus | RTL with the kit's cell models |
 | flow_route | 0 violations | 0 | flow, the stock OpenROAD flow on sky130hd | routed sequencer |
 | flow_setup_slack | at least 0 ns | 0.119 ns (ff_n40C_1v95, 10 ns), 0.810 ns at the slow corners (20 ns) | flow, ss_n40C_1v40, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v95, 5% derate | routed sequencer, extracted parasitics |
 | flow_hold_slack | at least 0 ns | 0.164 ns (ff_100C_1v95) | flow, the same four corners, 5% derate | routed sequencer, extracted parasitics |
-| write_ber_1v3 (stretch) | at most 1e-9 | 8.9e-34 (-40 C), 2.9e-25 (85 C) | model, ss_cold at 1.3 V, -40 and 85 C | model |
-| write_ber_no_assist (stretch) | at most 1e-9 | 3.8e-12 (-40 C), 2.1e-10 (85 C); 9.1e-7 and 2.4e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
+| write_ber_1v3 (stretch) | at most 1e-9 | below 1e-9; 12.3 sigma (-40 C), 10.6 sigma (85 C) | model, ss_cold at 1.3 V, -40 and 85 C | model |
+| write_ber_no_assist (stretch) | at most 1e-9 | 1.0e-12 (-40 C), 1.5e-10 (85 C); 7.8e-7 and 2.3e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
 | patterns_1v95 (project) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
 | patterns_100mhz (project) | 0 bit errors | 0 at ss_cold and fs_cold | array_100mhz, ss_cold and fs_cold at 1.8 V, 100 MHz | bit 15 extracted |
 | wordline_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
@@ -209,10 +241,11 @@ bitlines down further, by about 0.27 V on BL. Q rises 1.69 ns after the wordline
 ![Write error rate against supply from the error model](write_error_rate.png)
 
 The write bit error rate from the error model at fs_cold, -40 C, against the supply of the cell
-and write path, with and without assist, with the access timing of 1.4 V. Generated by
-scripts/plot_error_rate.py (`make ber-curve`) from the ber_curve bench of sweeps/plots.toml, which
-fits the model to schematic transistor runs at each point. The assist moves the 1e-9 point from
-above 1.4 V to about 1.15 V.
+and write path, with and without assist, with the access timing of 1.4 V, both write directions
+summed. Generated by scripts/plot_error_rate.py (`make ber-curve`) from the ber_curve bench of
+sweeps/plots.toml, which fits the model to schematic transistor runs at each point. The assist
+moves the 1e-9 point from above 1.4 V to about 1.13 V. Rates far below 1e-9 extrapolate the
+kit's Gaussian mismatch, as above.
 
 ## Layout
 
