@@ -158,8 +158,10 @@ def report(results, prefix, distance, ends):
     say(f"{distance} = {results[nearest].distance:.3f}")
     say(f"{distance}_near = {ends[nearest][0]:.3f}")
     say(f"{distance}_far = {ends[nearest][1]:.3f}")
-    for direction, result in enumerate(results):
+    for direction, (result, end) in enumerate(zip(results, ends)):
         say(f"{prefix}_write{direction} = {result.probability.probability:.4g}")
+        say(f"{prefix}_write{direction}_low = {end[2]:.4g}")
+        say(f"{prefix}_write{direction}_high = {end[3]:.4g}")
         say(f"{distance.replace('_sigma', '')}_write{direction}_sigma = {result.distance:.3f}")
 
 

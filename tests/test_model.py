@@ -311,6 +311,18 @@ def test_unselected_cells_are_one_cell_of_fifteenfold_devices():
         circuit.unselected_cells(".subckt sense_amp a b\n.ends\n")
 
 
+def test_report_sums_both_directions_and_names_the_nearer(capsys):
+    results = [flow.Result([np.array([0.0, 9.2])], sampling.Estimate(1e-20, 0.01, 100, 50), None, None, None, []),
+               flow.Result([np.array([9.0, 0.0])], sampling.Estimate(3e-20, 0.01, 100, 50), None, None, None, [])]
+    ends = [(9.0, 9.4, 1e-21, 1e-19), (8.8, 9.2, 3e-21, 3e-19)]
+    command.report(results, "write_ber", "failure_distance_sigma", ends)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["write_ber"]) == pytest.approx(4e-20)
+    assert float(printed["write_ber_low"]) == pytest.approx(4e-21) and float(printed["write_ber_high"]) == pytest.approx(4e-19)
+    assert printed["failure_distance_sigma"] == "9.000" and printed["failure_distance_sigma_near"] == "8.800"
+    assert printed["failure_distance_write0_sigma"] == "9.200" and float(printed["write_ber_write1_high"]) == pytest.approx(3e-19)
+
+
 def test_mirrored_model_exchanges_the_sides_of_the_cell():
     pairs = [(0, 3), (1, 5)]
     model = fit.Quadratic(np.concatenate([[0.2], [-0.05, 0, 0, 0.01, 0, 0], np.zeros(6), [0.002, 0.001]]), pairs)

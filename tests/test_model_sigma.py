@@ -9,7 +9,6 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import circuit, ngspice  # noqa: E402
 
-CASES = pathlib.Path(__file__).parent / "cases"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 # The kit's delvto mismatch of nfet_01v8 and pfet_01v8, typed in: a Gaussian term of this size over
@@ -45,12 +44,12 @@ def test_own_seed_replaces_the_header_seed():
     assert "seed=1 " not in text and ".option method=gear klu" in text and text.rstrip().endswith(".option seed=105")
 
 
-def test_delvto_sigma_of_the_cell_devices_follows_the_kit(tmp_path):
+def test_delvto_sigma_of_the_cell_devices_follows_the_kit(tmp_path, monkeypatch):
     """The model's own decks, with its own seeds, against the kit's expression within 2%."""
     if not (KIT / "continuous/models_fet.spice").exists():
         pytest.fail(f"no kit models under {KIT}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(tmp_path)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     devices = [circuit.Device("xpg1", "sky130_fd_pr__nfet_01v8", 0.42, 0.15),
                circuit.Device("xpu1", "sky130_fd_pr__pfet_01v8", 0.42, 0.15)]
     deck = tmp_path / "nominal.sp"
