@@ -54,10 +54,10 @@ ngspice run, and memory the peak resident size of one run.
      - sequencer 0.9 to 2.5 min, decoder 0.6 to 0.9 min, restore 1.1 to 1.2 min
      - under 1 GB
      - 5 min, met
-   * - model (python3 -m model)
+   * - model (python3 -m model, both write directions)
      - 6 (ss_cold and fs_cold at -40 and 85 C, ss_cold at 1.3 V), and 4 more for the planted fault
-     - 5.8 to 8.3 min, and 3.8 to 6.5 min with the planted fault
-     - 1.5 GB
+     - 4.5 to 6.3 min (267 to 378 s) in the CI run of a3d4ad8, and 3.8 to 5.1 min with the planted fault
+     - 1.2 GB (a sigma deck)
      - 10 min, met
    * - logic, reset (Icarus)
      - 1 each
@@ -88,6 +88,19 @@ shorter than the same runs above: array 14.0 to 16.6 min, array_100mhz 16.0 and 
 files). We did not find the cause of the difference. The 2.2 min left under the budget is smaller
 than the spread between the two runs, so the budget is not held with margin, and the pending list
 keeps the CI time.
+
+A third fresh-clone ``.ci/run``, of commit a3d4ad8 (2026-12-25), after the error model's repair
+(both write directions, delvto sigmas, the unselected cells as one cell of m=15 devices), took
+96.5 min: the spec check 86.2 min and the planted faults 9.0 min, with 516 CPU minutes in all.
+Every figure that does not come from the model was the same as in the two runs above, and every
+bench ran about 1.6 times slower than in them: array 23.0 to 28.9 min, array_100mhz 27.9 and
+28.5 min, current 11.0 min, offset 1.6 to 3.0 min a sample, boost 1.6 to 2.0 min, disturb 5.8
+and 6.1 min (times from each run folder's files). The error model's six runs took 4.5 to 6.3 min,
+against 4.7 to 8.3 min before its repair, so the model is not what grew. The four array runs
+of the project rows at 1.95 V and 100 MHz start after every locked row, so the last 35 minutes of
+the spec check ran with four slots busy or fewer. The machine was the same kind (8 cores, AMD
+EPYC with 8 MiB of L3 cache); we did not find why it ran slower, and the pending list keeps the
+CI time with this run's figure.
 
 The array runs set the floor: ten of them (eight at 50 MHz, two at 100 MHz) take 178 of the spec
 check's 313 CPU minutes, and the spec check ran within 2 min of that total over six slots. The

@@ -58,7 +58,7 @@ schematic, with the wiring that the extraction of the drawn column gives.
 | column | cells/column.sp | sixteen bitcells with their periphery (column_core), drawn |
 | sequencer | rtl/sequencer.sv | clock gates, three kit delay cells and one gate per control; WE rises from a delayed write clock, after DL |
 | macro | cells/sram16x16.sp, cells/periphery.sp | sequencer, decoder and read timer; bits 0 to 14 as column_load, bit 15 as column |
-| error model | model/ | write margin of one cell by bisection, quadratic fit, failure-point search and importance sampling (doc/error_model.rst) |
+| error model | model/ | write margin of one cell in both write directions by bisection, quadratic fits, a several-start failure-point search and mixture importance sampling, with delvto sigmas read back from the kit's mismatch (doc/error_model.rst) |
 
 The layout is 7.2 um wide (the pitch is set by a row of write-driver devices) and 967 um2 in
 area. It passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS matches
@@ -67,12 +67,14 @@ its schematic (signoff/column.toml).
 ## Results
 
 Every figure below was made by `signoff run` in `make test`, run by `.ci/run` from a fresh
-clone of commit 5e0e0f1 (2026-12-25), with the sequencer synthesised to kit cells and simulated
+clone of commit a3d4ad8 (2026-12-25), with the sequencer synthesised to kit cells and simulated
 as transistors, bit 15 extracted from the drawn column and bits 0 to 14 schematic, unless the
-row says otherwise. That run took 65.1 min, over the 60 min budget; a second fresh-clone run, of
-commit bed607b, gave the same row figures in 57.8 min (doc/budgets.rst). The full corner
-table is written to build/signoff/finassist/spec/table.md. signoff's table calls the macro rows
-"met on the schematic", because every block but bit 15 is schematic there.
+row says otherwise. Every figure that does not come from the error model is the same as in the
+two fresh-clone runs before the model was repaired (commits 5e0e0f1 and bed607b). The run took
+96.5 min, far over the 60 min budget, because every bench ran about 1.6 times slower than in
+those runs (doc/budgets.rst). The full corner table is written to
+build/signoff/finassist/spec/table.md. signoff's table calls the macro rows "met on the
+schematic", because every block but bit 15 is schematic there.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|

@@ -172,7 +172,7 @@ not judged by sign-off.
 ## Results
 
 The figures are from `signoff run` on signoff/finassist.toml (and signoff/column.toml for the
-column row) in `make test`, in a fresh-clone `.ci/run` of commit 5e0e0f1 (2026-12-25). The macro benches simulate the synthesised sequencer as kit-cell
+column row) in `make test`, in a fresh-clone `.ci/run` of commit a3d4ad8 (2026-12-25). The macro benches simulate the synthesised sequencer as kit-cell
 transistors, bit 15 from its extracted netlist and bits 0 to 14 as schematic. signoff's own table
 calls these rows met on the schematic, because every block but bit 15 is schematic there. The
 column benches (boost, disturb) hold one column with the real sequencer and row driver, and
