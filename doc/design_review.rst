@@ -324,5 +324,49 @@ Smaller points of the same review:
   prints the forward current of the n+ junctions on the kicked bitline and NBL at the deepest
   kick. Run: 0.040 uA at ff_hot.
 
+The plan's sixth attempt at the supply current (an isolated sense amplifier, a short bitline in a
+column that tiles, compact periphery and cheaper data registers) was reviewed before it was built.
+Its findings are rows 31 to 34, all open until that attempt lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 31
+     - An isolation pair driven by SAE itself would still conduct for about 50 ps while the tail
+       turns on, and a threshold difference between the two PMOS would reach the input at about
+       a third of its size (about 11 mV for a minimum pair).
+     - Risks sense_offset
+     - The pair gets its own enable, ISO, raised by the read timer one stage before SAE, sized near
+       2/0.15 and counted in the offset budget and the read timer's load.
+     - Offset bench with the pair and ISO, and a project row on ISO ahead of SAE at every corner.
+       Open: the isolated sense amplifier is the next step of the supply current work.
+   * - 32
+     - With the pair off, the quad's gates float, so the latch's share of the offset grows by an
+       estimated 40 to 60%, leaving no room to halve the cross-coupled pair.
+     - Risks sense_offset
+     - The cross-coupled pair keeps its size, drain-to-gate coupling is kept small in the drawing,
+       and the offset is measured with floating gates before any other size is cut.
+     - Offset bench, 40 samples, before and after each size change. Open, as row 31.
+   * - 33
+     - The first targets of the sixth attempt cannot be reached with the levers named: net of the
+       ledger's negative left-over they give 5.37 to 5.49 pJ an access against 4.8 pJ.
+     - Blocks supply_current
+     - Targets rebuilt lever by lever, with read levers added (compact sense amplifier, a replica
+       that follows the shorter column and stops at the trip) and a 16 fF bitline.
+     - Energy ledger rerun lever by lever and the current bench. Open: supply_current stays in
+       signoff/pending at 0.380 mA.
+   * - 34
+     - CI is over its time budget (57.8 and 65.1 min against 60).
+     - Degrades margin
+     - No gate is eased and no met row leaves CI; time comes from the runs themselves.
+     - Timed fresh-clone CI, recorded in doc/budgets.rst. Open: the run of a3d4ad8 took 96.5 min,
+       every bench about 1.6 times slower than before, and ci_time stays in signoff/pending.
+
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up
 row applies.

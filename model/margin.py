@@ -65,7 +65,7 @@ class State:
     direction: int     # 0 writes a 0 into a cell holding 1 (BL kicked), 1 writes a 1 into a cell holding 0
 
     def describe(self):
-        return f"{self.supply:.3f} V, {'assisted' if self.assist else 'unassisted'}, write of {1 - self.direction}"
+        return f"{self.supply:.3f} V, {'assisted' if self.assist else 'unassisted'}, write of {self.direction}"
 
 
 class MarginCircuit:
