@@ -21,6 +21,7 @@ Xbuf_pre pre_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_4
 Xbuf_we we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_4
 Xbuf_boost boost_src 0 0 vdd vdd boost sky130_fd_sc_hd__buf_4
 Xbuf_din din_src 0 0 vdd vdd din sky130_fd_sc_hd__buf_2
+Xbuf_iso low_src 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
 Xbuf_sae low_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 Xbuf_wl0 wl_src 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_4
 Xbuf_wl1 low_src 0 0 vdd vdd wl1 sky130_fd_sc_hd__buf_2
@@ -40,7 +41,7 @@ Xbuf_wl14 low_src 0 0 vdd vdd wl14 sky130_fd_sc_hd__buf_2
 Xbuf_wl15 low_src 0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_2
 
 * COLUMN
-Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae din q vdd 0 column
+Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae din q vdd 0 column
 
 * OUTPUT LOAD
 Xload q 0 0 vdd vdd q_out sky130_fd_sc_hd__inv_1

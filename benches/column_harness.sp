@@ -26,11 +26,11 @@ Xbuf_d14 d14_src vss vss vdd_stim vdd_stim d14 sky130_fd_sc_hd__buf_2
 Xbuf_d15 d15_src vss vss vdd_stim vdd_stim d15 sky130_fd_sc_hd__buf_2
 
 * PERIPHERY
-Xper clk rst_n cen wen assist a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 pre_b we boost sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd_seq vdd_dec vss periphery
+Xper clk rst_n cen wen assist a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 pre_b we boost iso sae wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 vdd_seq vdd_dec vss periphery
 
 * COLUMN
 * Bit 15 of the macro, with its own data line and output.
-Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl15 q vdd_col vss column
+Xcol bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl15 q vdd_col vss column
 
 * OTHER FIFTEEN COLUMNS
 * Gate loads of bits 0 to 14, each kit device multiplied by its count over the fifteen columns.
@@ -45,6 +45,7 @@ Xload_boost_p vdd_col boost vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 Xload_boost_p_small vdd_col boost vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
 Xload_sae_n vss sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=15  $ StrongARM tail
 Xload_sae_p vdd_col sae vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=60  $ StrongARM reset
+Xload_iso vdd_col iso vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=30  $ isolation pairs, bitlines near VDD
 
 * Two pass gates a cell, fifteen cells a row. A write pulls one terminal of each pass gate low,
 * so both are loaded as conducting.
@@ -100,21 +101,21 @@ Xload_dl14_p vdd_col dl14 vdd_col vdd_col sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 
 * Wiring of bits 0 to 14, as extracted from the drawn column. Their bitlines and outputs are not
 * simulated, so those ends of the wire model are grounded.
 .include ../cells/column_wires.sp
-Xwires0 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl0 vss vdd_col vss column_wires
-Xwires1 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl1 vss vdd_col vss column_wires
-Xwires2 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl2 vss vdd_col vss column_wires
-Xwires3 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl3 vss vdd_col vss column_wires
-Xwires4 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl4 vss vdd_col vss column_wires
-Xwires5 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl5 vss vdd_col vss column_wires
-Xwires6 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl6 vss vdd_col vss column_wires
-Xwires7 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl7 vss vdd_col vss column_wires
-Xwires8 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl8 vss vdd_col vss column_wires
-Xwires9 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl9 vss vdd_col vss column_wires
-Xwires10 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl10 vss vdd_col vss column_wires
-Xwires11 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl11 vss vdd_col vss column_wires
-Xwires12 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl12 vss vdd_col vss column_wires
-Xwires13 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl13 vss vdd_col vss column_wires
-Xwires14 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae dl14 vss vdd_col vss column_wires
+Xwires0 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl0 vss vdd_col vss column_wires
+Xwires1 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl1 vss vdd_col vss column_wires
+Xwires2 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl2 vss vdd_col vss column_wires
+Xwires3 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl3 vss vdd_col vss column_wires
+Xwires4 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl4 vss vdd_col vss column_wires
+Xwires5 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl5 vss vdd_col vss column_wires
+Xwires6 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl6 vss vdd_col vss column_wires
+Xwires7 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl7 vss vdd_col vss column_wires
+Xwires8 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl8 vss vdd_col vss column_wires
+Xwires9 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl9 vss vdd_col vss column_wires
+Xwires10 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl10 vss vdd_col vss column_wires
+Xwires11 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl11 vss vdd_col vss column_wires
+Xwires12 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl12 vss vdd_col vss column_wires
+Xwires13 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl13 vss vdd_col vss column_wires
+Xwires14 vss vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae dl14 vss vdd_col vss column_wires
 
 * OUTPUT LOAD
 Xload_q q vss vss vdd_stim vdd_stim q_out sky130_fd_sc_hd__inv_1

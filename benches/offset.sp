@@ -44,7 +44,7 @@ VTPRE timer_pre_source 0 PWL(0 0 3.6n 0 3.65n {vdd} 6.2n {vdd} 6.25n 0 10.6n 0 1
 XRWLBUF rwl_source 0 0 vbench vbench rwl sky130_fd_sc_hd__buf_2
 XRDENBUF rden_source 0 0 vbench vbench rden sky130_fd_sc_hd__buf_2
 XTPREBUF timer_pre_source 0 0 vbench vbench timer_pre_b sky130_fd_sc_hd__buf_2
-XTIMER rwl rden timer_pre_b sae rbl vbench 0 read_timer
+XTIMER rwl rden timer_pre_b iso sae rbl vbench 0 read_timer
 
 * OTHER COLUMNS ON SAE
 * Each of the fifteen other columns puts its tail gate (1.5/0.15) and four reset gates (0.42/0.15)
@@ -52,21 +52,21 @@ XTIMER rwl rden timer_pre_b sae rbl vbench 0 read_timer
 * of the sense amplifier would load SAE alike but take five times as long to simulate.
 XSAELOADN 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XSAELOADP vbench sae vbench vbench sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
-XW1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
-XW15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sae 0 0 0 0 column_wires
+XW1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
+XW15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
 
 * CELL STATE
 * Every cell is written to 0 through the column's own write driver before the transmission gates
@@ -78,7 +78,7 @@ XWLBUF wl_source 0 0 vbench vbench wl sky130_fd_sc_hd__buf_2
 XWEBUF we_source 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
 
 * COLUMN
-XDUT bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd we 0 sae 0 q vdd 0 column
+XDUT bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdd we 0 iso sae 0 q vdd 0 column
 
 * OUTPUT LOAD
 XQLOAD q 0 0 vbench vbench q_load sky130_fd_sc_hd__inv_1

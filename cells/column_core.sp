@@ -1,4 +1,4 @@
-.subckt column_core bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae din q vdd vss
+.subckt column_core bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae din q vdd vss
 * CELLS
 Xcell0 bl blb wl0 vdd vss bitcell
 Xcell1 bl blb wl1 vdd vss bitcell
@@ -20,5 +20,5 @@ Xcell15 bl blb wl15 vdd vss bitcell
 * PERIPHERY
 Xpre bl blb pre_b vdd precharge
 Xwrite bl blb din we boost vdd vss write_driver
-Xsense bl blb sae q vdd vss sense_amp
+Xsense bl blb iso sae q vdd vss sense_amp
 .ends column_core

@@ -1,4 +1,4 @@
-.subckt column_wires bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost sae din q vdd vss
+.subckt column_wires bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b we boost iso sae din q vdd vss
 * Wiring of the drawn column as Magic extracts it (capacitance only, devices excluded), so that
 * bits 0 to 14 load the bitlines and the shared lines as bit 15 does.
 Cbl bl vss 17.9f
@@ -23,6 +23,7 @@ Cwl15 wl15 vss 1.8f
 Cpre pre_b vss 1.8f
 Cwe we vss 6.7f
 Cboost boost vss 4.1f
+Ciso iso vss 8.9f $ estimate until the column is redrawn: a line like SAE
 Csae sae vss 8.9f
 Cdin din vss 5.8f
 Cq q vss 4.4f

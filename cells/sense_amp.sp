@@ -1,4 +1,13 @@
-.subckt sense_amp bl blb sae q vdd vss
+.subckt sense_amp bl blb iso sae q vdd vss
+
+* ISOLATION PAIR
+* The quad reaches the bitlines through a PMOS pair that ISO turns off one stage before SAE turns
+* the tail on, so the tail's channel charge and the decision's kick-back stay off the bitlines.
+* 2/0.15 charges the quad's 15 fF of gate in about 15 ps, so the quad follows the bitlines well
+* inside the wordline pulse; a minimum pair needs about 70 ps and passes about three quarters of
+* the split. During a write the pair holds the quad's gates at or above about |Vtp|.
+XISO1 sbl iso bl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XISO2 sblb iso blb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CLOCKED TAIL
 * 1.5/0.15: sets the input pair near gm/ID 5.5 at tt, trading latch offset against ss_cold speed
@@ -7,10 +16,10 @@ XTAIL tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 * INPUT PAIR
 * Each side is two 2.5/0.3 halves, so the pair can be drawn as a common-centroid quad and every
 * half draws its own mismatch. 1.5 um2 of gate per side gives 5.3 mV of pair offset.
-XIN1A set_drain bl tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XIN1B set_drain bl tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XIN2A reset_drain blb tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XIN2B reset_drain blb tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN1A set_drain sbl tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN1B set_drain sbl tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN2A reset_drain sblb tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XIN2B reset_drain sblb tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * CROSS-COUPLED NMOS
 * 4/0.15: this pair reaches the input at about 0.67 of its threshold mismatch, and a longer

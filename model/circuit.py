@@ -290,8 +290,8 @@ def margin_deck(header, netlist, root, timing, vdd):
     lines.append("Xcells bl blb vss vc vss unselected_cells")
     lines += ["Xpre bl blb pre_b vc precharge",
               "Xdriver bl blb din we boost vc vg write_driver",
-              "Xsense bl blb vss q vc vss sense_amp",
-              "Xwires bl blb " + " vss" * 16 + " pre_b we boost vss din q vc vss column_wires"]
+              "Xsense bl blb vss vss q vc vss sense_amp",
+              "Xwires bl blb " + " vss" * 16 + " pre_b we boost vss vss din q vc vss column_wires"]
     # Every cell starts on the side that the kick attacks, the written one included.
     lines += [f".ic v({cell}.q)={{vc*(1-flip)}} v({cell}.qb)={{vc*flip}}" for cell in ("xcell0", "xcells")]
     lines.append(".end")

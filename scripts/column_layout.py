@@ -51,11 +51,13 @@ WRITE_DRIVER = {
 MIM_CB = (2.93, 2.93)  # plate (capm) over nbl (metal 3)
 MIM_CG = (2.6, 2.6)  # nbl (capm) over vss (metal 3)
 SENSE_AMP = {
+    "ISO1": ("p", "sbl", "iso", "bl", 2.0, 0.15, 1),
+    "ISO2": ("p", "sblb", "iso", "blb", 2.0, 0.15, 1),
     "TAIL": ("n", "tail", "sae", "vss", 1.5, 0.15, 1),
-    "IN1A": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
-    "IN1B": ("n", "set_drain", "bl", "tail", 2.5, 0.3, 1),
-    "IN2A": ("n", "reset_drain", "blb", "tail", 2.5, 0.3, 1),
-    "IN2B": ("n", "reset_drain", "blb", "tail", 2.5, 0.3, 1),
+    "IN1A": ("n", "set_drain", "sbl", "tail", 2.5, 0.3, 1),
+    "IN1B": ("n", "set_drain", "sbl", "tail", 2.5, 0.3, 1),
+    "IN2A": ("n", "reset_drain", "sblb", "tail", 2.5, 0.3, 1),
+    "IN2B": ("n", "reset_drain", "sblb", "tail", 2.5, 0.3, 1),
     "LN1": ("n", "set_b", "reset_b", "set_drain", 4.0, 0.15, 2),
     "LN2": ("n", "reset_b", "set_b", "reset_drain", 4.0, 0.15, 2),
     "LP1": ("p", "set_b", "reset_b", "vdd", 1.0, 0.15, 1),
@@ -620,8 +622,8 @@ def write_driver(canvas, y):
 
 
 def sense_amp(canvas, y):
-    block = Block(canvas, y, {"sae", "q", "bl", "blb", "vdd", "vss"},
-                  pairs=[("set_drain", "reset_drain"), ("set_b", "reset_b"), ("hold", "hold_b"),
+    block = Block(canvas, y, {"iso", "sae", "q", "bl", "blb", "vdd", "vss"},
+                  pairs=[("sbl", "sblb"), ("set_drain", "reset_drain"), ("set_b", "reset_b"), ("hold", "hold_b"),
                          ("hold_stack", "hold_b_stack")], centre=["tail"], mirrored=True, twins=["sae"])
 
     # substrate tap under the latch rows, which have no room for one of their own
@@ -649,9 +651,11 @@ def sense_amp(canvas, y):
     # input pair as a 2x2 cross next to the bitlines, a dummy at each end of both rows
     # (the vss track shields the bitline tracks from the channel below; they take turns next to it)
     block.row("n", ["DUMMY_L", "IN1A", "IN2A", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
-              flipped={"IN2A"}, gate_order=["vss", "bl", "blb"])
+              flipped={"IN2A"}, gate_order=["vss", "sbl", "sblb"])
     block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
-              flipped={"IN1B"}, gate_order=["vss", "blb", "bl"])
+              flipped={"IN1B"}, gate_order=["vss", "sblb", "sbl"])
+    # isolation pair between the quad and the bitlines
+    block.row("p", ["ISO1", "ISO2"], SENSE_AMP, gates_down=True, with_tap="both", flipped={"ISO2"})
     return block.finish()
 
 
