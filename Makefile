@@ -25,7 +25,7 @@ stimulus:
 
 layout:
 	mkdir -p build/layout
-	$(PYTHON_EXE) scripts/column_layout.py build/layout/column.gds
+	$(PYTHON_EXE) scripts/column_layout.py build/layout/column.gds --pair build/layout/column_pair.gds
 
 typ: sequencer layout
 	signoff sim signoff/finassist.toml array --corner tt --at vdd=1.8

@@ -2,7 +2,7 @@
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7
 save xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
-save xmem.sae xmem.bl15 xmem.blb15
+save xmem.sae xmem.iso xmem.pre_b xmem.bl15 xmem.blb15
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xmem.xcol{$bit}.xcore.xcell{$row}.q
@@ -104,6 +104,61 @@ while read le 32
 end
 let read_split_mv = split_min * 1e3
 
+* ISOLATION
+* On each read, ISO at 90% of VDD ahead of SAE at 10%, and the fall of the high bitline of bit 15
+* from the SAE rise to the start of the precharge. A read whose SAE or ISO edge is missing, or whose
+* ISO is below 90% when SAE starts, counts as no lead.
+let iso_high = 0.9 * 2 * vhalf
+let sae_low = 0.1 * 2 * vhalf
+let iso_lead_min = 1
+let droop_max = 0
+let read = 1
+while read le 32
+  let sae_start = -1
+  let sae_at = -1
+  let iso_at = -1
+  let pre_at = -1
+  meas tran sae_start when v(xmem.sae)=$&sae_low rise=$&read
+  meas tran sae_at when v(xmem.sae)=$&vhalf rise=$&read
+  if sae_start gt 0
+    let window = sae_start - 5e-9
+    meas tran iso_at when v(xmem.iso)=$&iso_high rise=last from=$&window to=$&sae_start
+    meas tran iso_then find v(xmem.iso) at=$&sae_start
+    if iso_at gt 0 and iso_then ge iso_high
+      let lead = sae_start - iso_at
+    else
+      let lead = -1e-9
+    end
+  else
+    let lead = -1e-9
+  end
+  let iso_lead_min = min(iso_lead_min * 1e9, lead * 1e9) / 1e9
+  if sae_at gt 0
+    meas tran pre_at when v(xmem.pre_b)=$&vhalf fall=1 from=$&sae_at
+  end
+  if pre_at gt 0
+    meas tran bl_at find v(xmem.bl15) at=$&sae_at
+    meas tran blb_at find v(xmem.blb15) at=$&sae_at
+    if bl_at gt blb_at
+      meas tran high_least min v(xmem.bl15) from=$&sae_at to=$&pre_at
+      let droop = bl_at - high_least
+    else
+      meas tran high_least min v(xmem.blb15) from=$&sae_at to=$&pre_at
+      let droop = blb_at - high_least
+    end
+  else
+    let droop = 2 * vhalf
+  end
+  let lead_ns = lead * 1e9
+  let droop_mv = droop * 1e3
+  echo "iso_lead_ns_$&read = $&lead_ns"
+  echo "bitline_droop_mv_$&read = $&droop_mv"
+  let droop_max = max(droop_max * 1e3, droop * 1e3) / 1e3
+  let read = read + 1
+end
+let iso_lead_ns = iso_lead_min * 1e9
+let bitline_droop_mv = droop_max * 1e3
+
 * SAE PULSES
 * SAE rises exactly once on each of the 32 reads and never on a write.
 let above = v(xmem.sae) gt vhalf
@@ -118,4 +173,6 @@ echo "wordline_extra_pulses = $&extra_pulses"
 echo "bit_errors = $&bit_errors"
 echo "read_split_mv = $&read_split_mv"
 echo "sae_extra_pulses = $&sae_extra_pulses"
+echo "iso_lead_ns = $&iso_lead_ns"
+echo "bitline_droop_mv = $&bitline_droop_mv"
 .endc

@@ -23,10 +23,13 @@ Iprobe_gclk_w 0 xmem.xper.xseq.gclk_w dc 0 ac 0
 Iprobe_wl 0 xmem.wl5 dc 0 ac 0
 Iprobe_rwl 0 xmem.xper.rwl dc 0 ac 0
 Iprobe_trip 0 xmem.xper.xtimer.trip dc 0 ac 0
+Iprobe_iso 0 xmem.iso dc 0 ac 0
 Iprobe_sae 0 xmem.sae dc 0 ac 0
 Iprobe_rbl 0 xmem.xper.rbl dc 0 ac 0
 Iprobe_wlen_b 0 xmem.xper.xdec.wlen_b dc 0 ac 0
 Iprobe_bitline 0 xmem.bl15 dc 0 ac 0
+Iprobe_bitline_b 0 xmem.blb15 dc 0 ac 0
+Iprobe_quad_gate 0 xmem.xcol15.xcore_xsense_sbl dc 0 ac 0
 Iprobe_set_drain 0 xmem.xcol15.xcore_xsense_set_drain dc 0 ac 0
 Iprobe_set_b 0 xmem.xcol15.xcore_xsense_set_b dc 0 ac 0
 Iprobe_tail 0 xmem.xcol15.xcore_xsense_tail dc 0 ac 0
@@ -43,11 +46,12 @@ save xmem.dl8 xmem.dl9 xmem.dl10 xmem.dl11 xmem.dl12 xmem.dl13 xmem.dl14 xmem.dl
 save xmem.xper.xseq.gclk_a xmem.xper.xseq.gclk_w
 save xmem.wl0 xmem.wl1 xmem.wl2 xmem.wl3 xmem.wl4 xmem.wl5 xmem.wl6 xmem.wl7
 save xmem.wl8 xmem.wl9 xmem.wl10 xmem.wl11 xmem.wl12 xmem.wl13 xmem.wl14 xmem.wl15
-save xmem.xper.rwl xmem.xper.xtimer.trip xmem.sae xmem.xper.rbl xmem.xper.xdec.wlen_b
+save xmem.xper.rwl xmem.xper.xtimer.trip xmem.iso xmem.sae xmem.xper.rbl xmem.xper.xdec.wlen_b
 save xmem.bl0 xmem.bl1 xmem.bl2 xmem.bl3 xmem.bl4 xmem.bl5 xmem.bl6 xmem.bl7
 save xmem.bl8 xmem.bl9 xmem.bl10 xmem.bl11 xmem.bl12 xmem.bl13 xmem.bl14 xmem.bl15
 save xmem.blb0 xmem.blb1 xmem.blb2 xmem.blb3 xmem.blb4 xmem.blb5 xmem.blb6 xmem.blb7
 save xmem.blb8 xmem.blb9 xmem.blb10 xmem.blb11 xmem.blb12 xmem.blb13 xmem.blb14 xmem.blb15
+save xmem.xcol15.xcore_xsense_sbl xmem.xcol15.xcore_xsense_sblb
 save xmem.xcol15.xcore_xsense_set_drain xmem.xcol15.xcore_xsense_reset_drain
 save xmem.xcol15.xcore_xsense_set_b xmem.xcol15.xcore_xsense_reset_b xmem.xcol15.xcore_xsense_tail
 save xmem.xcol15.xcore_xwrite_plate
@@ -63,7 +67,7 @@ wrdata ledger.txt all
 * CAPACITANCE
 * Only the excited probe's node has a response, the others stay at zero.
 op
-foreach probe pre_b we boost wlen rden al dl gclk_a gclk_w wl rwl trip sae rbl wlen_b bitline set_drain set_b tail plate q
+foreach probe pre_b we boost wlen rden al dl gclk_a gclk_w wl rwl trip iso sae rbl wlen_b bitline bitline_b quad_gate set_drain set_b tail plate q
   alter iprobe_$probe acmag = 1
   ac lin 1 $&fprobe $&fprobe
   let cap_pre_b = imag(1 / (v(xmem.pre_b) + 1e-30)) / (2 * pi * fprobe) * 1e15
@@ -78,10 +82,13 @@ foreach probe pre_b we boost wlen rden al dl gclk_a gclk_w wl rwl trip sae rbl w
   let cap_wl = imag(1 / (v(xmem.wl5) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_rwl = imag(1 / (v(xmem.xper.rwl) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_trip = imag(1 / (v(xmem.xper.xtimer.trip) + 1e-30)) / (2 * pi * fprobe) * 1e15
+  let cap_iso = imag(1 / (v(xmem.iso) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_sae = imag(1 / (v(xmem.sae) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_rbl = imag(1 / (v(xmem.xper.rbl) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_wlen_b = imag(1 / (v(xmem.xper.xdec.wlen_b) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_bitline = imag(1 / (v(xmem.bl15) + 1e-30)) / (2 * pi * fprobe) * 1e15
+  let cap_bitline_b = imag(1 / (v(xmem.blb15) + 1e-30)) / (2 * pi * fprobe) * 1e15
+  let cap_quad_gate = imag(1 / (v(xmem.xcol15.xcore_xsense_sbl) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_set_drain = imag(1 / (v(xmem.xcol15.xcore_xsense_set_drain) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_set_b = imag(1 / (v(xmem.xcol15.xcore_xsense_set_b) + 1e-30)) / (2 * pi * fprobe) * 1e15
   let cap_tail = imag(1 / (v(xmem.xcol15.xcore_xsense_tail) + 1e-30)) / (2 * pi * fprobe) * 1e15

@@ -1,6 +1,7 @@
-"""Draw one finassist column (sixteen bitcells, precharge, write driver with its MIMs, sense amplifier) as GDS."""
+"""Draw one finassist column (sixteen bitcells, precharge, write driver with its MIMs, sense amplifier) as GDS,
+and two of them side by side as the array tiles them."""
 
-import sys
+import argparse
 
 import klayout.db as db
 
@@ -89,10 +90,11 @@ LAYERS = {
 }
 
 # GEOMETRY
-PITCH = 7.2  # column width, set by a row of five write-driver devices and a tap
+PITCH = 7.2  # column width, set by the bitcell and by rows of six single-gate devices
 TRACK = 0.5  # metal 1 track pitch in a channel
 CONTACT = 0.17
 GATE_GAP = 0.12  # diffusion contact to gate edge
+SINGLE_GAP = 0.09  # the same for a single gate, whose poly pad has no neighbour to clear
 DIFF_END = 0.08  # diffusion beyond its outer contact
 DEVICE_GAP = 0.3
 TAP_GAP = 0.35
@@ -101,8 +103,10 @@ EDGE = 0.35  # keep-out at the column's sides, so neighbouring columns abut
 SLOT_PITCH = 0.4
 SLOTS = [round(PITCH / 2 + SLOT_PITCH * k, 3) for k in range(-8, 9)]
 GLOBAL_SLOTS = {"vss": 0.6, "bl": 1.6, "blb": 5.6, "vdd": 6.6}  # bitlines symmetric about the centre
-KICK_SLOTS = {"plate": 2.4, "nbl": 4.8}
-CELL_HEIGHT = 3.05
+KICK_SLOTS = {"plate": (3.6,), "nbl": (2.8, 4.4)}  # mirrored about the centre, so both bitlines see them alike
+CELL_HEIGHT = 2.02  # bitline contact to supply strap
+CELL_MARGIN = 0.2  # between the supply straps at the array's ends and the blocks' outer tracks
+OWN_PORTS = ("bl", "blb", "din", "q")  # every other port is shared by all columns and crosses the pitch
 
 
 def snap(value):
@@ -115,6 +119,7 @@ class Canvas:
         self.cell = cell
         self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
         self.spans = {}
+        self.ground = []  # heights of the cells' vss straps
 
     def reach(self, net, low, high):
         """Record how far a rail must run to meet this net's tracks."""
@@ -142,7 +147,8 @@ def transistor(canvas, x, base, direction, kind, drain, gate, source, w, l, fing
         drain, source = source, drain
     finger_w = w / fingers
     contacts = fingers + 1
-    width = 2 * (DIFF_END + CONTACT + GATE_GAP) + fingers * l + (contacts - 2) * (CONTACT + 2 * GATE_GAP)
+    gap = gate_gap(fingers)
+    width = 2 * (DIFF_END + CONTACT + gap) + fingers * l + (contacts - 2) * (CONTACT + 2 * gap)
     far = base + direction * finger_w
     canvas.box("diff", x, base, x + width, far)
 
@@ -155,16 +161,31 @@ def transistor(canvas, x, base, direction, kind, drain, gate, source, w, l, fing
         for k in range(count):
             canvas.square("licon", cx, middle - span / 2 + k * 0.34, CONTACT)
         near_y = middle - direction * (span / 2 + CONTACT / 2 + 0.08)
-        terminals.append((source if index % 2 == 0 else drain, cx, near_y, direction))
+        terminals.append((contact_net(drain, source, index), cx, near_y, direction))
         if index < fingers:
-            gx = cx + CONTACT / 2 + GATE_GAP + l / 2
+            gx = cx + CONTACT / 2 + gap + l / 2
             canvas.box("poly", gx - l / 2, far + direction * 0.13, gx + l / 2, base - direction * 0.22)
             pad_y = base - direction * 0.385
             canvas.square("poly", gx, pad_y, 0.33)
             canvas.square("licon", gx, pad_y, CONTACT)
             terminals.append((gate, gx, pad_y + direction * (CONTACT / 2 + 0.08), -direction))
-            cx = gx + l / 2 + GATE_GAP + CONTACT / 2
+            cx = gx + l / 2 + gap + CONTACT / 2
     return x + width, terminals
+
+
+def gate_gap(fingers):
+    return SINGLE_GAP if fingers == 1 else GATE_GAP
+
+
+def contact_net(drain, source, index):
+    """A chain of gates lists the net of every contact in place of its source."""
+    if isinstance(source, tuple):
+        return source[index]
+    return source if index % 2 == 0 else drain
+
+
+def diffusion_nets(entry):
+    return set(entry[3]) if isinstance(entry[3], tuple) else {entry[1], entry[3]}
 
 
 def strap_positions(x, entry, flip):
@@ -175,11 +196,11 @@ def strap_positions(x, entry, flip):
     found = []
     cx = x + DIFF_END + CONTACT / 2
     for index in range(fingers + 1):
-        found.append(("diff", source if index % 2 == 0 else drain, cx))
+        found.append(("diff", contact_net(drain, source, index), cx))
         if index < fingers:
-            gx = cx + CONTACT / 2 + GATE_GAP + length / 2
+            gx = cx + CONTACT / 2 + gate_gap(fingers) + length / 2
             found.append(("gate", gate, gx))
-            cx = gx + length / 2 + GATE_GAP + CONTACT / 2
+            cx = gx + length / 2 + gate_gap(fingers) + CONTACT / 2
     return found
 
 
@@ -204,18 +225,22 @@ def stub(canvas, x, y_from, y_to):
 
 def device_width(entry):
     fingers, length = entry[6], entry[5]
-    return 2 * (DIFF_END + CONTACT + GATE_GAP) + fingers * length + (fingers - 1) * (CONTACT + 2 * GATE_GAP)
+    gap = gate_gap(fingers)
+    return 2 * (DIFF_END + CONTACT + gap) + fingers * length + (fingers - 1) * (CONTACT + 2 * gap)
 
 
 class Block:
     """Rows of devices, each between a gate channel and a diffusion channel of metal 1 tracks."""
 
-    def __init__(self, canvas, y, ports, pinned=None, pairs=(), centre=(), mirrored=False, twins=()):
+    def __init__(self, canvas, y, ports, pinned=None, pairs=(), centre=(), mirrored=False, twins=(), exits=None,
+                 level=()):
         self.canvas = canvas
         self.start = y
         self.y = y
         self.ports = ports
-        self.pinned = pinned or {}
+        self.pinned = pinned or {}  # net -> slots of its risers, which leave the block downwards
+        self.exits = exits or {}  # net -> "up" or "down": the port leaves on its riser at that edge
+        self.level = level  # pairs that share a track where each stays on its own side
         self.pairs = pairs
         self.centre = centre
         self.twins = twins  # nets with a riser on each side, at the outermost mirrored slots
@@ -240,7 +265,17 @@ class Block:
         the other signals, and take turns on the track next to the devices. The rails go outermost,
         where they shield the channel from its neighbour."""
         if not self.mirrored:
-            return [(net,) for net in nets]
+            tracks = []
+            for net in nets:
+                pair = next((p for p in self.level if net in p), None)
+                if pair and all(n in nets for n in pair) and (
+                        max(straps[(channel, pair[0])]) < PITCH / 2 - 0.45
+                        and min(straps[(channel, pair[1])]) > PITCH / 2 + 0.45):
+                    if net == pair[0]:
+                        tracks.append(pair)
+                    continue
+                tracks.append((net,))
+            return tracks
         rails, shared, near, far, others = [], [], [], [], []
         for net in nets:
             if net in ("vdd", "vss"):
@@ -267,7 +302,7 @@ class Block:
         tracks = shared + near + others + far + rails
         return tracks if outward else tracks[::-1]
 
-    def row(self, kind, names, devices, gates_down, with_tap=True, flipped=(), gate_order=None):
+    def row(self, kind, names, devices, gates_down, with_tap=True, flipped=(), gate_order=None, diff_order=None):
         """with_tap is True for a tap on the left, False for none, or "both" for one at each end."""
         canvas = self.canvas
         entries = [devices.get(name, DUMMY) for name in names]
@@ -290,10 +325,10 @@ class Block:
                 straps.setdefault((channel, net), []).append(strap_x)
             x += device_width(entry) + DEVICE_GAP
         gate_nets = sorted({e[2] for e in entries}, key=self.order)
-        diff_nets = sorted({n for e in entries for n in (e[1], e[3])} | {rail}, key=self.order)
+        diff_nets = sorted(set().union(*map(diffusion_nets, entries)) | {rail}, key=self.order)
         gate_tracks = [(net,) for net in gate_order] if gate_order else self.arrange(
             gate_nets, "gate", straps, outward=not gates_down)
-        diff_tracks = self.arrange(diff_nets, "diff", straps, outward=gates_down)
+        diff_tracks = diff_order or self.arrange(diff_nets, "diff", straps, outward=gates_down)
         below, above = (gate_tracks, diff_tracks) if gates_down else (diff_tracks, gate_tracks)
         bottom = self.y
         below_y = {net: bottom + 0.35 + i * TRACK for i, track in enumerate(below) for net in track}
@@ -355,6 +390,10 @@ class Block:
             self.tracks.setdefault((net, track_y), []).append(tx)
             self.channel[(net, track_y)] = above_channel if facing > 0 else below_channel
 
+    def tap_strip(self, net):
+        tap_strip(self.canvas, self.y, net)
+        self.y += 0.9
+
     def finish(self):
         """Metal 1 tracks, and metal 2 risers joining the tracks of one net."""
         canvas = self.canvas
@@ -364,12 +403,12 @@ class Block:
         spans = {net: (min(r[0] for r in rows), max(r[0] for r in rows)) for net, rows in by_net.items()}
         if self.mirrored:
             for first, second in self.pairs:
-                if first in spans and second in spans:
+                if first in spans and second in spans and first not in GLOBAL_SLOTS:
                     joint = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
                     spans[first] = spans[second] = joint
         free = [s for s in SLOTS if EDGE < s < PITCH - EDGE
                 and all(abs(s - t) > 0.39 for t in GLOBAL_SLOTS.values())
-                and all(abs(s - t) > 0.39 for t in self.pinned.values())]
+                and all(abs(s - t) > 0.39 for slots in self.pinned.values() for t in slots)]
         central = [s for s in free if abs(s - PITCH / 2) < 1.0]
         if self.mirrored:
             central.sort(key=lambda s: abs(s - PITCH / 2))
@@ -398,8 +437,11 @@ class Block:
                     if open_slot(slot, net):
                         take(slot, net)
                         break
-        for first, second in self.pairs:
-            if len(by_net.get(first, [])) < 2 and len(by_net.get(second, [])) < 2:
+        for net, edge in self.exits.items():
+            low, high = spans[net]
+            spans[net] = (self.start - 0.2, high) if edge == "down" else (low, self.y + 0.2)
+        for first, second in list(self.pairs) + list(self.level):
+            if first in GLOBAL_SLOTS or len(by_net.get(first, [])) < 2 and len(by_net.get(second, [])) < 2:
                 continue
             for slot in sorted(free, key=lambda s: abs(s - PITCH / 2)):
                 mirror = round(PITCH - slot, 3)
@@ -422,7 +464,8 @@ class Block:
 
         # other nets stay between the bitlines where they can
         for net in sorted(by_net, key=self.order):
-            if net in risers or net in GLOBAL_SLOTS or net in self.pinned or len(by_net[net]) < 2:
+            if (net in risers or net in GLOBAL_SLOTS or net in self.pinned
+                    or len(by_net[net]) < 2 and net not in self.exits):
                 continue
             for slot in central + sorted(free, key=lambda s: abs(s - PITCH / 2)):
                 if open_slot(slot, net):
@@ -434,10 +477,10 @@ class Block:
         # track ends, mirrored between the nets of a pair
         ends = {}
         for net, rows in by_net.items():
-            riser = self.pinned.get(net, GLOBAL_SLOTS.get(net, risers.get(net)))
+            slots = self.slots(net, risers, twin)
             for track_y, xs in rows:
-                span = xs + ([riser] if riser is not None else []) + ([twin[net]] if net in twin else [])
-                if net in self.ports and net not in GLOBAL_SLOTS:
+                span = xs + slots
+                if net in ("vdd", "vss") or net in self.ports and net not in GLOBAL_SLOTS and net not in self.exits:
                     x1, x2 = 0, PITCH
                 else:
                     x1, x2 = min(span) - 0.2, max(span) + 0.2
@@ -462,29 +505,52 @@ class Block:
         for net in sorted(by_net, key=self.order):
             rows = sorted(by_net[net])
             low, high = spans[net]
-            riser = GLOBAL_SLOTS.get(net, risers.get(net))
+            slots = self.slots(net, risers, twin)
             if net in GLOBAL_SLOTS:
                 canvas.reach(net, low, high)
             if net in self.pinned:
                 # the kick nets leave the block downwards on metal 3, below its first channel
-                riser = self.pinned[net]
                 landing = self.start - 0.3
-                canvas.box("met2", riser - 0.13, landing, riser + 0.13, high + 0.16)
-                canvas.box("met2", riser - 0.15, landing - 0.2, riser + 0.15, landing + 0.2)
-                canvas.square("via2", riser, landing, 0.2)
+                for slot in slots:
+                    canvas.box("met2", slot - 0.13, landing, slot + 0.13, high + 0.16)
+                    canvas.box("met2", slot - 0.15, landing - 0.2, slot + 0.15, landing + 0.2)
+                    canvas.square("via2", slot, landing, 0.2)
+            elif net in self.exits:
+                slot = slots[0]
+                canvas.box("met2", slot - 0.13, low if self.exits[net] == "down" else low - 0.16,
+                           slot + 0.13, high if self.exits[net] == "up" else high + 0.16)
+                edge = low if self.exits[net] == "down" else high
+                canvas.label("met2_label", net, slot, edge + (0.1 if self.exits[net] == "down" else -0.1))
             elif net in risers:
-                for slot in [riser] + ([twin[net]] if net in twin else []):
+                for slot in slots:
                     canvas.box("met2", slot - 0.13, low - 0.16, slot + 0.13, high + 0.16)
             for track_y, xs in rows:
                 x1, x2 = ends[(net, track_y)]
                 canvas.box("met1", x1, track_y - 0.13, x2, track_y + 0.13)
-                if riser is not None:
-                    via1(canvas, riser, track_y)
-                if net in twin:
-                    via1(canvas, twin[net], track_y)
-            if net in self.ports and net not in GLOBAL_SLOTS:
+                for slot in slots:
+                    via1(canvas, slot, track_y)
+            if net in self.ports and net not in GLOBAL_SLOTS and net not in self.exits:
                 canvas.label("met1_label", net, 0.2, rows[0][0])
         return self.y
+
+    def slots(self, net, risers, twin):
+        if net in self.pinned:
+            return list(self.pinned[net])
+        riser = GLOBAL_SLOTS.get(net, risers.get(net))
+        return ([riser] if riser is not None else []) + ([twin[net]] if net in twin else [])
+
+
+def tap_strip(canvas, y, net):
+    """A tap across the column, 0.9 um tall, tied to its rail: substrate for vss, well for vdd."""
+    rail = GLOBAL_SLOTS[net]
+    canvas.box("tap", EDGE, y + 0.15, PITCH - EDGE, y + 0.56)
+    canvas.box("psdm" if net == "vss" else "nsdm", EDGE - 0.13, y + 0.02, PITCH - EDGE + 0.13, y + 0.69)
+    if net == "vdd":
+        canvas.box("nwell", 0, y, PITCH, y + 0.9)
+    for x in [rail] + [round(PITCH / 2 + 0.8 * k, 3) for k in range(-3, 4)]:
+        canvas.square("licon", x, y + 0.355, CONTACT)
+    canvas.box("li1", min(rail, PITCH / 2 - 2.4) - 0.085, y + 0.19, max(rail, PITCH / 2 + 2.4) + 0.085, y + 0.52)
+    contact(canvas, rail, y + 0.355, ["mcon", "via"])
 
 
 def contact(canvas, x, y, layers):
@@ -498,152 +564,181 @@ def contact(canvas, x, y, layers):
             canvas.box("met2", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
 
 
-def bitcell(canvas, y, index):
-    """A thin cell: NMOS stripes under the bitlines, both PMOS in a well stripe between them."""
+class Mirror:
+    """A canvas seen from one cell, drawn upwards from base or, with sign -1, downwards."""
+
+    def __init__(self, canvas, base, sign):
+        self.canvas = canvas
+        self.base = base
+        self.sign = sign
+
+    def y(self, value):
+        return self.base + self.sign * value
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.canvas.box(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, x, self.y(y), size)
+
+    def label(self, layer, text, x, y):
+        self.canvas.label(layer, text, x, self.y(y))
+
+
+def landing(canvas, x, y):
+    """Contact, via and a metal 1 pad laid across the column, so a wordline can pass 0.15 um away."""
+    canvas.square("mcon", x, y, CONTACT)
+    canvas.box("met1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+    canvas.square("via", x, y, 0.15)
+
+
+def bitcell(canvas, index, y):
+    """A thin cell: NMOS stripes under the bitlines, both PMOS in a well stripe between them.
+    Cells are drawn in mirrored pairs about the bitline contact, and neighbouring pairs share the supply
+    strap and well tap, so every bitline contact serves two cells. Local heights count from the bitline
+    contact; odd cells grow upwards from it and even cells downwards."""
     left, right = GLOBAL_SLOTS["bl"], GLOBAL_SLOTS["blb"]
     pu_left, pu_right = PITCH / 2 - 0.7, PITCH / 2 + 0.7
     w_pg, l_pg = BITCELL["PG1"][4], BITCELL["PG1"][5]
     w_pd, l_pd = BITCELL["PD1"][4], BITCELL["PD1"][5]
     w_pu = BITCELL["PU1"][4]
+    contact_y = y + CELL_HEIGHT * (index % 2 == 0)
+    cell = Mirror(canvas, contact_y, 1 if index % 2 else -1)
 
     # rows of the cell
-    wordline = y + 0.25
-    bitline = y + 0.75
+    bitline = 0.0
+    wordline = 0.395
     access = (bitline + 0.085 + GATE_GAP, bitline + 0.085 + GATE_GAP + l_pg)
-    storage = access[1] + 0.285  # leaves room between the wordline strap and the storage strap
+    storage = access[1] + 0.425  # leaves room for the wordline between the bitline pads and the storage strap
     driver = (storage + 0.255, storage + 0.255 + l_pd)  # the wide pull-down diffusion starts 0.25 um ahead of its gate
     rail = driver[1] + 0.205
-    supply = rail + 0.58
+    supply = rail + 0.63  # the shared well tap's implant clears the pull-ups' implant
     access_mid = sum(access) / 2
     driver_mid = sum(driver) / 2
 
     # diffusion
     bottom, top = bitline - 0.145, rail + 0.145
     for x in (left, right):
-        canvas.box("diff", x - w_pg / 2, bottom, x + w_pg / 2, storage)
-        canvas.box("diff", x - w_pd / 2, storage, x + w_pd / 2, top)
-        canvas.box("nsdm", x - w_pd / 2 - 0.13, bottom - 0.13, x + w_pd / 2 + 0.13, top + 0.13)
+        cell.box("diff", x - w_pg / 2, bottom, x + w_pg / 2, storage)
+        cell.box("diff", x - w_pd / 2, storage, x + w_pd / 2, top)
+        cell.box("nsdm", x - w_pd / 2 - 0.13, bottom - 0.13, x + w_pd / 2 + 0.13, top + 0.13)
     for x in (pu_left, pu_right):
-        canvas.box("diff", x - w_pu / 2, storage - 0.145, x + w_pu / 2, top)
-    canvas.box("psdm", pu_left - w_pu / 2 - 0.13, storage - 0.275, pu_right + w_pu / 2 + 0.13, top + 0.13)
+        cell.box("diff", x - w_pu / 2, storage - 0.145, x + w_pu / 2, top)
+    cell.box("psdm", pu_left - w_pu / 2 - 0.13, storage - 0.275, pu_right + w_pu / 2 + 0.13, top + 0.13)
 
     # gates
     for x, pad_x in ((left, left + 0.75), (right, right - 0.75)):
-        canvas.box("poly", min(pad_x, x - w_pg / 2 - 0.13), access[0], max(pad_x, x + w_pg / 2 + 0.13), access[1])
-        canvas.square("poly", pad_x, access_mid, 0.33)
-        canvas.square("licon", pad_x, access_mid, CONTACT)
-        canvas.square("npc", pad_x, access_mid, 0.37)
-        canvas.box("li1", pad_x - 0.165, wordline - 0.165, pad_x + 0.165, access_mid + 0.085)
-        contact(canvas, pad_x, wordline, ["mcon"])
+        cell.box("poly", min(pad_x, x - w_pg / 2 - 0.13), access[0], max(pad_x, x + w_pg / 2 + 0.13), access[1])
+        cell.square("poly", pad_x, access_mid, 0.33)
+        cell.square("licon", pad_x, access_mid, CONTACT)
+        cell.box("npc", pad_x - 0.185, bitline, pad_x + 0.185, access_mid + 0.185)  # merges with the mirror's
+        cell.box("li1", pad_x - 0.165, access_mid - 0.085, pad_x + 0.165, wordline + 0.085)
+        cell.square("mcon", pad_x, wordline, CONTACT)
     pad_qb, pad_q = left - 0.85, PITCH / 2 + 0.05
-    canvas.box("poly", pad_qb, driver[0], pu_left + w_pu / 2 + 0.13, driver[1])
-    canvas.box("poly", pad_q, driver[0], right + w_pd / 2 + 0.13, driver[1])
+    cell.box("poly", pad_qb, driver[0], pu_left + w_pu / 2 + 0.13, driver[1])
+    cell.box("poly", pad_q, driver[0], right + w_pd / 2 + 0.13, driver[1])
     for pad_x in (pad_qb, pad_q):
-        canvas.square("poly", pad_x, driver_mid, 0.33)
-        canvas.square("licon", pad_x, driver_mid, CONTACT)
-        canvas.square("npc", pad_x, driver_mid, 0.37)
+        cell.square("poly", pad_x, driver_mid, 0.33)
+        cell.square("licon", pad_x, driver_mid, CONTACT)
+        cell.square("npc", pad_x, driver_mid, 0.37)
 
     # bitline contacts
-    canvas.reach("bl", bitline, bitline)
-    canvas.reach("blb", bitline, bitline)
+    canvas.reach("bl", contact_y, contact_y)
+    canvas.reach("blb", contact_y, contact_y)
     for x in (left, right):
-        canvas.square("licon", x, bitline, CONTACT)
-        canvas.box("li1", x - 0.085, bitline - 0.165, x + 0.085, bitline + 0.165)
-        contact(canvas, x, bitline, ["mcon", "via"])
+        cell.square("licon", x, bitline, CONTACT)
+        cell.box("li1", x - 0.085, bitline - 0.165, x + 0.085, bitline + 0.165)
+        landing(cell, x, bitline)
 
     # storage nodes: q on local interconnect, qb crosses over it on metal 1
     for x in (left, right, pu_left, pu_right):
-        canvas.square("licon", x, storage, CONTACT)
-    canvas.box("li1", left - 0.165, storage - 0.085, pad_q + 0.085, storage + 0.085)
-    canvas.box("li1", pad_q - 0.085, storage - 0.085, pad_q + 0.085, driver_mid + 0.165)
-    canvas.box("li1", pu_right - 0.165, storage - 0.085, right + 0.165, storage + 0.085)
-    canvas.box("li1", pad_qb - 0.085, storage - 0.085, pad_qb + 0.085, driver_mid + 0.165)
+        cell.square("licon", x, storage, CONTACT)
+    cell.box("li1", left - 0.165, storage - 0.085, pad_q + 0.085, storage + 0.085)
+    cell.box("li1", pad_q - 0.085, storage - 0.085, pad_q + 0.085, driver_mid + 0.165)
+    cell.box("li1", pu_right - 0.165, storage - 0.085, right + 0.165, storage + 0.085)
+    cell.box("li1", pad_qb - 0.085, storage - 0.085, pad_qb + 0.085, driver_mid + 0.165)
     cross = right - 0.9
-    canvas.square("mcon", cross, storage, CONTACT)
-    canvas.square("mcon", pad_qb, storage, CONTACT)
-    canvas.box("met1", pad_qb - 0.15, storage - 0.13, right + 0.3, storage + 0.13)  # under both bitlines alike
+    cell.square("mcon", cross, storage, CONTACT)
+    cell.square("mcon", pad_qb, storage, CONTACT)
+    cell.box("met1", pad_qb - 0.15, storage - 0.13, right + 0.3, storage + 0.13)  # under both bitlines alike
 
-    # ground: both pull-downs and a substrate tap under the vss rail
+    # ground: both pull-downs, and a substrate tap on the bitline contacts' row
     vss_x = GLOBAL_SLOTS["vss"]
     for x in (left, right):
-        canvas.square("licon", x, rail, CONTACT)
-        canvas.box("li1", x - 0.085, rail - 0.165, x + 0.085, rail + 0.165)
-        canvas.square("mcon", x, rail, CONTACT)
+        cell.square("licon", x, rail, CONTACT)
+        cell.box("li1", x - 0.085, rail - 0.165, x + 0.085, rail + 0.165)
+        cell.square("mcon", x, rail, CONTACT)
     far_tap = right + 0.85
-    canvas.box("met1", vss_x - 0.2, rail - 0.13, far_tap + 0.15, rail + 0.13)
-    canvas.square("via", vss_x, rail, 0.15)
+    cell.box("met1", vss_x - 0.2, rail - 0.13, right + 0.2, rail + 0.13)
+    cell.box("li1", right - 0.085, rail - 0.085, far_tap + 0.085, rail + 0.085)  # under the bitline on li, not metal
+    canvas.ground.append(cell.y(rail))
+    cell.square("via", vss_x, rail, 0.15)
     for x in (vss_x, far_tap):
-        canvas.square("tap", x, bitline, TAP)
-        canvas.square("psdm", x, bitline, TAP + 0.26)
-        canvas.square("licon", x, bitline, CONTACT)
-    canvas.box("li1", vss_x - 0.085, bitline - 0.165, vss_x + 0.085, bitline + 0.165)
-    contact(canvas, vss_x, bitline, ["mcon", "via"])
-    canvas.box("li1", far_tap - 0.085, bitline - 0.165, far_tap + 0.085, rail + 0.165)
-    canvas.square("mcon", far_tap, rail, CONTACT)
+        cell.square("tap", x, bitline, TAP)
+        cell.square("psdm", x, bitline, TAP + 0.26)
+        cell.square("licon", x, bitline, CONTACT)
+    cell.box("li1", vss_x - 0.085, bitline - 0.165, vss_x + 0.085, bitline + 0.165)
+    landing(cell, vss_x, bitline)
+    cell.box("li1", far_tap - 0.085, bitline - 0.165, far_tap + 0.085, rail + 0.085)
 
-    # supply: both pull-ups and a well tap
+    # supply: both pull-ups, and a well tap shared with the next pair
     vdd_x = GLOBAL_SLOTS["vdd"]
     for x in (pu_left, pu_right):
-        canvas.square("licon", x, rail, CONTACT)
-        canvas.box("li1", x - 0.085, rail - 0.165, x + 0.085, supply + 0.165)
-        canvas.square("mcon", x, supply, CONTACT)
-    well_tap = supply + 0.05
-    canvas.square("tap", PITCH / 2, well_tap, TAP)
-    canvas.square("nsdm", PITCH / 2, well_tap, TAP + 0.26)
-    canvas.square("licon", PITCH / 2, well_tap, CONTACT)
-    canvas.box("li1", PITCH / 2 - 0.085, supply - 0.165, PITCH / 2 + 0.085, well_tap + 0.165)
-    canvas.square("mcon", PITCH / 2, supply, CONTACT)
-    canvas.box("met1", pu_left - 0.15, supply - 0.13, vdd_x + 0.2, supply + 0.13)
-    canvas.square("via", vdd_x, supply, 0.15)
+        cell.square("licon", x, rail, CONTACT)
+        cell.box("li1", x - 0.085, rail - 0.165, x + 0.085, supply + 0.165)
+        cell.square("mcon", x, supply, CONTACT)
+    cell.square("tap", PITCH / 2, supply, TAP)
+    cell.square("nsdm", PITCH / 2, supply, TAP + 0.26)
+    cell.square("licon", PITCH / 2, supply, CONTACT)
+    cell.box("li1", PITCH / 2 - 0.085, supply - 0.165, PITCH / 2 + 0.085, supply + 0.165)
+    cell.square("mcon", PITCH / 2, supply, CONTACT)
+    cell.box("met1", pu_left - 0.15, supply - 0.13, vdd_x + 0.2, supply + 0.13)
+    cell.square("via", vdd_x, supply, 0.15)
 
     # wordline
-    canvas.box("met1", 0, wordline - 0.13, PITCH, wordline + 0.13)
-    canvas.label("met1_label", "wl%d" % index, 0.2, wordline)
-    return y + CELL_HEIGHT
-
-
-def precharge(canvas, y):
-    block = Block(canvas, y, {"pre_b", "bl", "blb", "vdd", "vss"})
-    block.row("p", ["Mpre_bl", "Meq", "Mpre_blb"], PRECHARGE, gates_down=False)
-    return block.finish()
+    cell.box("met1", 0, wordline - 0.115, PITCH, wordline + 0.115)
+    cell.label("met1_label", "wl%d" % index, 0.2, wordline)
 
 
 def write_driver(canvas, y):
     block = Block(canvas, y, {"we", "boost", "din", "bl", "blb", "vdd", "vss"}, pinned=KICK_SLOTS,
-                  pairs=[("pull_bl", "pull_blb"), ("hold_bl", "hold_blb")],
-                  centre=["kick_b", "kick_a", "clamp_g", "boost"])  # these swing during the kick
-    block.row("n", ["N11", "CLAMP", "PD_BL", "PD_BLB"], WRITE_DRIVER, gates_down=True)
-    block.row("p", ["P11", "PH_BL", "PH_BLB"], WRITE_DRIVER, gates_down=False)
-    block.row("p", ["P6", "P7", "P8", "P9", "P10"], WRITE_DRIVER, gates_down=False)
-    block.row("n", ["N6", "N7", "N8", "N9", "N10"], WRITE_DRIVER, gates_down=True)
-    block.row("n", ["N1", "N2", "N3", "N4", "N5"], WRITE_DRIVER, gates_down=True)
+                  level=[("bl", "blb"), ("pull_bl", "pull_blb"), ("hold_bl", "hold_blb")],
+                  centre=["kick_b", "kick_a", "clamp_g", "boost"], exits={"din": "up"})
+
+    # bitline devices at the array's edge
+    block.row("n", ["PD_BL", "PD_BLB"], WRITE_DRIVER, gates_down=False, with_tap=False, flipped={"PD_BL"})
+    block.row("p", ["PH_BL", "PH_BLB"], WRITE_DRIVER, gates_down=False, with_tap="both", flipped={"PH_BL"},
+              diff_order=[("bl", "blb"), ("vdd",)])
+
+    # clamp and kick next to the capacitors' landing, so the kick nets' risers stay short
+    block.tap_strip("vss")
+    block.row("n", ["CLAMP", "N11", "N10", "N9", "N8", "N7"], WRITE_DRIVER, gates_down=False, with_tap=False)
+    block.row("p", ["P11", "P10", "P9", "P8", "P7", "P6"], WRITE_DRIVER, gates_down=True, with_tap=False)
+
+    # data gating
     block.row("p", ["P1", "P2", "P3", "P4", "P5"], WRITE_DRIVER, gates_down=False)
+    block.row("n", ["N6", "N1", "N2", "N3", "N4", "N5"], WRITE_DRIVER, gates_down=True, with_tap=False)
+    block.tap_strip("vss")
     return block.finish()
 
 
 def sense_amp(canvas, y):
-    block = Block(canvas, y, {"iso", "sae", "q", "bl", "blb", "vdd", "vss"},
-                  pairs=[("sbl", "sblb"), ("set_drain", "reset_drain"), ("set_b", "reset_b"), ("hold", "hold_b"),
-                         ("hold_stack", "hold_b_stack")], centre=["tail"], mirrored=True, twins=["sae"])
+    block = Block(canvas, y, {"iso", "pre_b", "sae", "q", "bl", "blb", "vdd", "vss"},
+                  pairs=[("bl", "blb"), ("sbl", "sblb"), ("set_drain", "reset_drain"), ("set_b", "reset_b"), ("hold", "hold_b"),
+                         ("hold_stack", "hold_b_stack")], centre=["tail"], mirrored=True, twins=["sae"],
+                  exits={"q": "down"})
 
     # substrate tap under the latch rows, which have no room for one of their own
-    vss_x = GLOBAL_SLOTS["vss"]
-    canvas.box("tap", EDGE, y + 0.15, PITCH - EDGE, y + 0.56)
-    canvas.box("psdm", EDGE - 0.13, y + 0.02, PITCH - EDGE + 0.13, y + 0.69)
-    for x in [vss_x] + [round(PITCH / 2 + 0.8 * k, 3) for k in range(-3, 4)]:
-        canvas.square("licon", x, y + 0.355, CONTACT)
-    canvas.box("li1", vss_x - 0.085, y + 0.19, PITCH / 2 + 2.4 + 0.085, y + 0.52)
-    contact(canvas, vss_x, y + 0.355, ["mcon", "via"])
-    block.y = y + 0.9
+    block.tap_strip("vss")
 
     # every row is its own mirror image about the centre line, the set side on the left
     block.row("n", ["SN1", "SN2", "QN", "SN4", "SN3"], SENSE_AMP, gates_down=True, with_tap=False,
               flipped={"SN4", "SN3", "QN"})
     block.row("p", ["SP1", "SP2", "QP", "SP4", "SP3"], SENSE_AMP, gates_down=False, with_tap=False,
               flipped={"SP2", "SP3"})
-    block.row("p", ["LP1", "RO1", "RO2", "LP2"], SENSE_AMP, gates_down=False, with_tap="both",
-              flipped={"RO1", "LP2"})
-    block.row("p", ["RI1", "RI2"], SENSE_AMP, gates_down=False, with_tap="both", flipped={"RI1"})
+    block.tap_strip("vdd")
+    block.row("p", ["LP1", "RO1", "RI1", "RI2", "RO2", "LP2"], SENSE_AMP, gates_down=False, with_tap=False,
+              flipped={"RO1", "RI1", "LP2"})
     # the tail device is drawn as two fingers, so its drain sits on the centre line
     split_tail = dict(SENSE_AMP, TAIL=SENSE_AMP["TAIL"][:6] + (2,))
     block.row("n", ["LN1", "TAIL", "LN2"], split_tail, gates_down=False, with_tap="both")
@@ -654,8 +749,14 @@ def sense_amp(canvas, y):
               flipped={"IN2A"}, gate_order=["vss", "sbl", "sblb"])
     block.row("n", ["DUMMY_L", "IN2B", "IN1B", "DUMMY_R"], SENSE_AMP, gates_down=True, with_tap=False,
               flipped={"IN1B"}, gate_order=["vss", "sblb", "sbl"])
-    # isolation pair between the quad and the bitlines
-    block.row("p", ["ISO1", "ISO2"], SENSE_AMP, gates_down=True, with_tap="both", flipped={"ISO2"})
+    # Isolation pair and precharge share one row at the array's edge, so the bitlines stop at its channel.
+    # The pair is drawn as two fingers around its bitline contact, and the three precharge devices as one
+    # chain of gates, which keeps the bitlines' junctions small. The well is tapped by the cells' well above.
+    w_pre, l_pre = PRECHARGE["Meq"][4], PRECHARGE["Meq"][5]
+    edge = {"ISO1": SENSE_AMP["ISO1"][:6] + (2,), "ISO2": SENSE_AMP["ISO2"][:6] + (2,),
+            "PRECHARGE": ("p", None, "pre_b", ("vdd", "bl", "blb", "vdd"), 3 * w_pre, l_pre, 3)}
+    block.row("p", ["ISO1", "PRECHARGE", "ISO2"], edge, gates_down=True, with_tap=False, flipped={"ISO1", "ISO2"},
+              diff_order=[("sbl", "sblb"), ("vdd",), ("bl", "blb")])
     return block.finish()
 
 
@@ -672,64 +773,104 @@ def via3_array(canvas, x1, y1, x2, y2):
 def capacitors(canvas, driver_bottom):
     """Cb and Cg on metal 3 and 4 over the last cells, centred between the bitlines and fed from the driver above."""
     landing = driver_bottom - 0.3
-    plate_x, nbl_x = KICK_SLOTS["plate"], KICK_SLOTS["nbl"]
     middle = PITCH / 2
 
     # plate: Cb top plate, up on metal 4 to a metal 3 island under the driver
-    canvas.box("met3", plate_x - 0.3, landing - 0.8, plate_x + 0.3, landing + 0.3)
-    canvas.square("via3", plate_x, landing - 0.5, 0.2)
+    canvas.box("met3", middle - 0.165, landing - 0.8, middle + 0.165, landing + 0.3)
+    canvas.square("via3", middle, landing - 0.5, 0.2)
     cb_w, cb_l = MIM_CB
     cb_top = landing - 2.5  # the island keeps 1.34 um from every capacitor
     cb_bottom = cb_top - cb_l
-    canvas.box("met4", plate_x - 0.3, cb_top - 0.1, plate_x + 0.3, landing - 0.2)
+    canvas.box("met4", middle - 0.3, cb_top - 0.1, middle + 0.3, landing - 0.2)
     canvas.box("capm", middle - cb_w / 2, cb_bottom, middle + cb_w / 2, cb_top)
     canvas.box("met4", middle - cb_w / 2, cb_bottom, middle + cb_w / 2, cb_top)
     via3_array(canvas, middle - cb_w / 2 + 0.14, cb_bottom + 0.14, middle + cb_w / 2 - 0.14, cb_top - 0.14)
 
-    # nbl: Cb bottom plate with a ledge below it for Cg, up on metal 3 to the driver
+    # nbl: Cb bottom plate with a ledge below it for Cg, up on metal 3 to the driver at both nbl risers
     ledge = cb_bottom - 1.5
-    canvas.box("met3", middle - cb_w / 2 - 0.3, ledge, middle + cb_w / 2 + 0.3, cb_top + 0.3)
-    canvas.box("met3", nbl_x - 0.3, cb_top, nbl_x + 0.3, landing + 0.3)
+    canvas.box("met3", middle - cb_w / 2 - 0.14, ledge, middle + cb_w / 2 + 0.14, cb_top + 0.3)
+    for x in KICK_SLOTS["nbl"]:
+        canvas.box("met3", x - 0.165, cb_top, x + 0.165, landing + 0.3)
 
     # Cg: nbl on top, vss below; its metal 4 reaches up to the ledge
     cg_w, cg_l = MIM_CG
     cg_top = ledge - 1.5
     cg_bottom = cg_top - cg_l
-    cg_x = max(middle - cg_w / 2, GLOBAL_SLOTS["vss"] + 0.6)  # clear of the vss vias
+    cg_x = middle - cg_w / 2
     canvas.box("capm", cg_x, cg_bottom, cg_x + cg_w, cg_top)
     canvas.box("met4", cg_x, cg_bottom, cg_x + cg_w, cg_top)
     via3_array(canvas, cg_x + 0.14, cg_bottom + 0.14, cg_x + cg_w - 0.14, cg_top - 0.14)
     canvas.box("met4", middle - 0.6, cg_top, middle + 0.6, cb_bottom - 0.3)
     via3_array(canvas, middle - 0.4, ledge + 0.2, middle + 0.4, cb_bottom - 0.5)
-    canvas.box("met3", GLOBAL_SLOTS["vss"] - 0.3, cg_bottom - 0.3, cg_x + cg_w + 0.3, cg_top + 0.3)
-    vss_x = GLOBAL_SLOTS["vss"]
-    count = int(cg_l / 0.5)
-    for k in range(count):
-        canvas.square("via2", vss_x, cg_bottom + 0.2 + 0.5 * k, 0.2)
-    canvas.box("met2", vss_x - 0.2, cg_bottom, vss_x + 0.2, cg_bottom + 0.5 * count - 0.1)
+    canvas.box("met3", cg_x - 0.3, cg_bottom - 0.3, cg_x + cg_w + 0.3, cg_top + 0.3)
+
+    # The vss plate drops onto the vss strap of the cell below, between the bitlines, so neither bitline
+    # runs under it.
+    strap = max(y for y in canvas.ground if y < cg_bottom - 0.6)
+    canvas.box("met3", middle - 0.3, strap - 0.3, middle + 0.3, cg_bottom - 0.3)
+    canvas.square("via2", middle, strap, 0.2)
+    canvas.box("met2", middle - 0.2, strap - 0.2, middle + 0.2, strap + 0.2)
+    via1(canvas, middle, strap)
+
+
+def draw(layout, name):
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+
+    y = sense_amp(canvas, 0.0)
+    cells_start = y
+    for index in range(16):
+        bitcell(canvas, index, y + CELL_MARGIN + index * CELL_HEIGHT)
+    y += 16 * CELL_HEIGHT + 2 * CELL_MARGIN
+    canvas.box("nwell", PITCH / 2 - 1.22, cells_start, PITCH / 2 + 1.22, y + 0.2)  # encloses the last well tap
+    capacitors(canvas, y)
+    height = write_driver(canvas, y)
+
+    # rails, and bitlines of equal length
+    bitline = (min(canvas.spans["bl"][0], canvas.spans["blb"][0]), max(canvas.spans["bl"][1], canvas.spans["blb"][1]))
+    for net, x in GLOBAL_SLOTS.items():
+        low, high = (0.0, height) if net in ("vdd", "vss") else bitline
+        half = 0.13 if net in ("vdd", "vss") else 0.07  # a narrow bitline, widened only at its vias
+        canvas.box("met2", x - half, low - 0.2, x + half, high + 0.2)
+        canvas.label("met2_label", net, x, (low + high) / 2)
+    vias = cell.shapes(canvas.index["via"])
+    for net in ("bl", "blb"):
+        x = GLOBAL_SLOTS[net]
+        for shape in vias.each():
+            box = shape.dbbox()
+            if abs(box.center().x - x) < 0.01:
+                canvas.box("met2", x - 0.13, box.center().y - 0.16, x + 0.13, box.center().y + 0.16)
+    return cell
 
 
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("column")
-    canvas = Canvas(layout, top)
+    top = draw(layout, "column")
+    layout.write(path)
+    return layout, top
 
-    y = sense_amp(canvas, 0.0)
-    y = precharge(canvas, y)
-    cells_start = y
-    for index in range(16):
-        y = bitcell(canvas, y, index)
-    canvas.box("nwell", PITCH / 2 - 1.22, cells_start, PITCH / 2 + 1.22, y)
-    capacitors(canvas, y)
-    height = write_driver(canvas, y)
 
-    # rails and bitlines
-    for net, x in GLOBAL_SLOTS.items():
-        low, high = (0.0, height) if net in ("vdd", "vss") else canvas.spans[net]
-        canvas.box("met2", x - 0.13, low - 0.2, x + 0.13, high + 0.2)
-        canvas.label("met2_label", net, x, (low + high) / 2)
-
+def build_pair(path):
+    """Two columns side by side, every port labelled in the top cell, each column's own with its bit's number."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    column = draw(layout, "column")
+    top = layout.create_cell("column_pair")
+    labels = []
+    for name in ("met1_label", "met2_label"):
+        shapes = column.shapes(layout.layer(*LAYERS[name]))
+        labels += [(name, shape.text_string, shape.text_dpos) for shape in shapes.each() if shape.is_text()]
+        shapes.clear()
+    for bit in range(2):
+        offset = db.DVector(bit * PITCH, 0)
+        top.insert(db.DCellInstArray(column.cell_index(), db.DTrans(offset)))
+        for name, text, position in labels:
+            if text in OWN_PORTS:
+                text = f"{text}{bit}"
+            elif bit:
+                continue
+            top.shapes(layout.layer(*LAYERS[name])).insert(db.DText(text, db.DTrans(position + offset)))
     layout.write(path)
     return layout, top
 
@@ -764,6 +905,13 @@ def picture(layout, top, path, pieces=4, scale=22):
 
 
 if __name__ == "__main__":
-    layout, top = build(sys.argv[1])
-    if len(sys.argv) > 3 and sys.argv[2] == "--picture":
-        picture(layout, top, sys.argv[3])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--pair", help="also write two columns side by side to this GDS")
+    parser.add_argument("--picture")
+    args = parser.parse_args()
+    layout, top = build(args.gds)
+    if args.pair:
+        build_pair(args.pair)
+    if args.picture:
+        picture(layout, top, args.picture)

@@ -38,10 +38,13 @@ NETS = [
     ("WL[15:0]", "decoder and read timer", "wl", column([f"wl{row}" for row in BITS]), 1),
     ("replica wordline", "decoder and read timer", "rwl", column(["xper.rwl"]), 1),
     ("replica trip", "decoder and read timer", "trip", column(["xper.xtimer.trip"]), 1),
+    ("ISO", "decoder and read timer", "iso", column(["iso"]), 1),
     ("SAE", "decoder and read timer", "sae", column(["sae"]), 1),
     ("replica bitline", "decoder and read timer", "rbl", column(["xper.rbl"]), 1),
     ("WLEN inverted", "decoder and read timer", "wlen_b", column(["xper.xdec.wlen_b"]), 1),
     ("BL and BLB", "columns", "bitline", column([f"bl{bit}" for bit in BITS] + [f"blb{bit}" for bit in BITS]), 1),
+    ("sense quad gates", "columns", "quad_gate",
+     column(["xcol15.xcore_xsense_sbl", "xcol15.xcore_xsense_sblb"]), 16),
     ("sense drains", "columns", "set_drain",
      column(["xcol15.xcore_xsense_set_drain", "xcol15.xcore_xsense_reset_drain"]), 16),
     ("sense latch outputs", "columns", "set_b", column(["xcol15.xcore_xsense_set_b", "xcol15.xcore_xsense_reset_b"]), 16),
@@ -184,10 +187,16 @@ def main():
     run = parser.parse_args().run
     try:
         vdd, _ = run_conditions(run / "run.sp")
-        rows = ledger(read_waveforms(run / "ledger.txt"), read_capacitances(run / "run.log"), vdd)
+        capacitances = read_capacitances(run / "run.log")
+        rows = ledger(read_waveforms(run / "ledger.txt"), capacitances, vdd)
+        bitlines = [capacitances.get(probe) for probe in ("bitline", "bitline_b")]
+        if None in bitlines:
+            raise WaveformError("no capacitance for BL or BLB of bit 15")
     except WaveformError as error:
         sys.exit(f"ledger: {error}")
     print(table(rows, vdd))
+    print(f"\nBit 15 at the operating point: BL {bitlines[0]:.2f} fF, BLB {bitlines[1]:.2f} fF, "
+          f"{abs(bitlines[0] - bitlines[1]):.2f} fF apart.")
 
 
 if __name__ == "__main__":

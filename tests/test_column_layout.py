@@ -52,24 +52,45 @@ def test_capacitors_match_the_write_driver():
 
 # DRAWN COLUMN
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "column.gds"
-    column_layout.build(str(path))
+def ports(cell):
+    return (ROOT / "cells" / f"{cell}.sp").read_text().split(f".subckt {cell} ")[1].splitlines()[0].split()
+
+
+def labels(layout):
+    found = {}
+    for layer in ((68, 5), (69, 5)):
+        index = layout.find_layer(*layer)
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (layer, shape.text.position())
+    return found
+
+
+def built(directory, draw, name):
+    path = directory / name
+    draw(str(path))
     layout = db.Layout()
     layout.read(str(path))
     return layout
 
 
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("layout"), column_layout.build, "column.gds")
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    return built(tmp_path_factory.mktemp("layout"), column_layout.build_pair, "column_pair.gds")
+
+
 def test_every_port_is_labelled_on_metal(drawn):
-    ports = (ROOT / "cells" / "column.sp").read_text().split(".subckt column ")[1].splitlines()[0].split()
-    labels = set()
-    for layer in ((68, 5), (69, 5)):
-        index = drawn.find_layer(*layer)
-        for shape in drawn.top_cell().shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text_string)
-    assert labels == set(ports)
+    assert set(labels(drawn)) == set(ports("column"))
+
+
+def test_every_port_of_the_pair_is_labelled_in_its_top_cell(pair):
+    assert pair.top_cell().name == "column_pair"
+    assert set(labels(pair)) == set(ports("column_pair"))
 
 
 def test_drawn_on_the_manufacturing_grid(drawn):
@@ -77,3 +98,29 @@ def test_drawn_on_the_manufacturing_grid(drawn):
         for shape in drawn.top_cell().shapes(index).each():
             box = shape.bbox()
             assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+
+
+def test_shared_lines_cross_the_pitch_and_own_ports_leave_at_an_edge(drawn):
+    top = drawn.top_cell()
+    pitch = round(column_layout.PITCH / drawn.dbu)
+    edges = (top.bbox().bottom, top.bbox().top)
+    for name, (layer, position) in labels(drawn).items():
+        metal = top.shapes(drawn.find_layer(layer[0], 20))
+        under = [shape.bbox() for shape in metal.each() if shape.bbox().contains(position)]
+        assert under, name
+        if name in ("din", "q"):
+            assert any(box.bottom in edges or box.top in edges for box in under), name
+            assert all(box.width() < pitch for box in under), name
+        elif layer == (68, 5):
+            assert any(box.left <= 0 and box.right >= pitch for box in under), name
+
+
+def test_bitlines_are_mirror_images(drawn):
+    top = drawn.top_cell()
+    pitch = round(column_layout.PITCH / drawn.dbu)
+    left = round(column_layout.GLOBAL_SLOTS["bl"] / drawn.dbu)
+    right = round(column_layout.GLOBAL_SLOTS["blb"] / drawn.dbu)
+    metal = [shape.bbox() for shape in top.shapes(drawn.find_layer(69, 20)).each()]
+    bl = sorted((b.left, b.bottom, b.right, b.top) for b in metal if b.center().x == left)
+    blb = sorted((pitch - b.right, b.bottom, pitch - b.left, b.top) for b in metal if b.center().x == right)
+    assert bl and bl == blb
