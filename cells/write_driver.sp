@@ -36,6 +36,6 @@ XN10 kick_b kick_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XP10 kick_b kick_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN11 plate kick_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the 19 fF plate down in about 50 ps
 XP11 plate kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB plate nbl sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93  $ Cb, 19 fF: kept small, since its plate draws Cb VDD squared on every write
-XCG nbl vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ Cg, 15 fF: with the extracted bitline and NBL, about 50 mV to each end of the kick window
+XCB plate nbl sky130_fd_pr__cap_mim_m3_1 w=2.91 l=2.91  $ Cb, 18.7 fF: with Cg, the kick sits 49 mV or more inside both ends of the window, drawn column alone and in the macro
+XCG nbl vss sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41  $ Cg, 25.4 fF: a larger share of MIM in the ratio narrows the spread between 1.4 V cap low and 1.95 V cap high
 .ends write_driver

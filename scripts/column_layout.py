@@ -49,8 +49,8 @@ WRITE_DRIVER = {
     "PH_BL": ("p", "bl", "hold_bl", "vdd", 0.84, 0.15, 1),
     "PH_BLB": ("p", "blb", "hold_blb", "vdd", 0.84, 0.15, 1),
 }
-MIM_CB = (2.93, 2.93)  # plate (capm) over nbl (metal 3)
-MIM_CG = (2.6, 2.6)  # nbl (capm) over vss (metal 3)
+MIM_CB = (2.91, 2.91)  # plate (capm) over nbl (metal 3)
+MIM_CG = (3.41, 3.41)  # nbl (capm) over vss (metal 3)
 SENSE_AMP = {
     "ISO1": ("p", "sbl", "iso", "bl", 2.0, 0.15, 1),
     "ISO2": ("p", "sblb", "iso", "blb", 2.0, 0.15, 1),
