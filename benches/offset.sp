@@ -21,10 +21,10 @@ VBLB blb_source 0 PWL(0 {vdd} 1n {vdd} 1.2n {vcm-preset/2} 6.5n {vcm-preset/2} 6
 + 8n {vdd} 8.2n {vcm-trial/2} 13.5n {vcm-trial/2} 13.7n {vdd})
 
 * TRANSMISSION GATES
-* The gates turn off 0.5 ns before SAE rises, so the bitlines float through the decision and take
-* the StrongARM's kickback on their own capacitance, as in the array. Near VDD only the PMOS
-* conducts. It settles the split to within 5 uV, and its charge at turn-off adds about 2% to the
-* split, which scales the measured offset down by as much.
+* The gates turn off about 0.35 ns before ISO starts to rise, so the bitlines float when the pair
+* lets go of the quad, and the quad's gates float through the decision, as in the array. Near VDD
+* only the PMOS conducts. It settles the split to within 5 uV, and its charge at turn-off adds
+* about 2% to the split, which scales the measured offset down by as much.
 VPASS pass_source 0 PWL(0 0 0.9n 0 1n {vdd} 3.5n {vdd} 3.6n 0 6.2n 0 6.3n {vdd} 10.5n {vdd} 10.6n 0)
 VPASSB pass_b_source 0 PWL(0 {vdd} 0.9n {vdd} 1n 0 3.5n 0 3.6n {vdd} 6.2n {vdd} 6.3n 0 10.5n 0 10.6n {vdd})
 XPASSBUF pass_source 0 0 vbench vbench pass sky130_fd_sc_hd__buf_2
@@ -34,10 +34,10 @@ XTGP_BL bl_source pass_b bl vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 XTGN_BLB blb_source pass blb 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTGP_BLB blb_source pass_b blb vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* SENSE ENABLE
-* SAE comes from the read timer itself: its replica row is opened shortly before the decision,
-* the replica bitline trips and the timer's own stage drives SAE, which also carries fifteen other
-* columns' sense amplifiers and SAE wiring. The decision therefore sees the macro's SAE edge.
+* ISOLATION AND SENSE ENABLE
+* ISO and SAE come from the read timer itself: its replica row is opened shortly before the
+* decision, the replica bitline trips and the timer's own stages drive ISO and then SAE, each with
+* fifteen other columns' loads and wiring. The decision therefore sees the macro's edges.
 VRWL rwl_source 0 PWL(0 0 3.75n 0 3.8n {vdd} 6n {vdd} 6.05n 0 10.75n 0 10.8n {vdd} 13n {vdd} 13.05n 0)
 VRDEN rden_source 0 PWL(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 10n 0 10.05n {vdd} 13n {vdd} 13.05n 0)
 VTPRE timer_pre_source 0 PWL(0 0 3.6n 0 3.65n {vdd} 6.2n {vdd} 6.25n 0 10.6n 0 10.65n {vdd} 13.2n {vdd} 13.25n 0)
@@ -52,6 +52,13 @@ XTIMER rwl rden timer_pre_b iso sae rbl vbench 0 read_timer
 * of the sense amplifier would load SAE alike but take five times as long to simulate.
 XSAELOADN 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=22.5 l=0.15 ad=6.525 as=6.525 pd=45.58 ps=45.58
 XSAELOADP vbench sae vbench vbench sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98
+
+* OTHER COLUMNS ON ISO
+* Fifteen isolation pairs (thirty 2/0.15 PMOS gates) lumped in one device, whose source and drain
+* sit at VDD as the other columns' bitlines nearly do, so the channel is there while ISO is low.
+XISOLOAD vbench iso vbench vbench sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* OTHER COLUMNS' WIRING
 XW1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
 XW2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
 XW3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 iso sae 0 0 0 0 column_wires
@@ -153,6 +160,8 @@ else
 end
 
 * DECISION DELAY AND KICKBACK
+* The pair keeps the decision off the bitlines, and ISO's rise lifts both floating bitlines by
+* about 65 mV, so kickback_mv now comes out slightly negative.
 alterparam trial = 0.1
 alterparam preset = -0.1
 reset

@@ -1,4 +1,4 @@
-sense amplifier offset with only the latch and reset devices mismatched
+sense amplifier offset with the input quad's mismatch removed
 .include ../cells/sense_amp.sp
 
 .param vdd=1.8
@@ -13,7 +13,7 @@ VBENCH vbench 0 {vdd}
 * BITLINES
 * Each source steps from precharge to its split twice, for a preset decision of the opposite
 * sign and then for the trial decision. 10 kOhm on 32 fF settles the split to about 0.1% before
-* SAE, yet leaves the bitline close to floating during the decision, as in the array.
+* ISO, and the pair then leaves the quad's gates floating through the decision, as in the array.
 VBL bl_source 0 PWL(0 {vdd} 1n {vdd} 1.2n {vcm+preset/2} 6.5n {vcm+preset/2} 6.7n {vdd}
 + 8n {vdd} 8.2n {vcm+trial/2} 13.5n {vcm+trial/2} 13.7n {vdd})
 VBLB blb_source 0 PWL(0 {vdd} 1n {vdd} 1.2n {vcm-preset/2} 6.5n {vcm-preset/2} 6.7n {vdd}
@@ -23,21 +23,27 @@ RBLB blb_source blb 10k
 CBL bl 0 32f
 CBLB blb 0 32f
 
-* SENSE ENABLE
+* ISOLATION AND SENSE ENABLE
+* ISO rises 0.2 ns ahead of SAE and falls 0.2 ns after it, as the read timer orders them.
+VISO iso_source 0 PWL(0 0 3.8n 0 3.9n {vdd} 6.2n {vdd} 6.3n 0 10.8n 0 10.9n {vdd} 13.2n {vdd} 13.3n 0)
+XISOBUF iso_source 0 0 vbench vbench iso sky130_fd_sc_hd__buf_2
+CISO iso 0 4f
 VSAE sae_source 0 PWL(0 0 4n 0 4.1n {vdd} 6n {vdd} 6.1n 0 11n 0 11.1n {vdd} 13n {vdd} 13.1n 0)
 XSAEBUF sae_source 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2
 CSAE sae 0 4f
 
-XDUT bl blb sae q vdd 0 sense_amp
+XDUT bl blb iso sae q vdd 0 sense_amp
 
 * OUTPUT LOAD
 XQLOAD q 0 0 vbench vbench q_load sky130_fd_sc_hd__inv_1
 CQ q 0 10f
 
-* INPUT PAIR WITHOUT MISMATCH
-* The kit draws mismatch as delvto on the inner device of each instance. It is zeroed after every
-* reset, because reset restores the drawn values. At tt the nominal delvto of nfet_01v8 is zero,
-* so only the mismatch of the four input halves is removed.
+* INPUT QUAD WITHOUT MISMATCH
+* The kit draws mismatch as delvto on the inner device of each instance, over sqrt(w l mult), on
+* top of the corner's own shift. A tied-off half with mult=10000 carries a hundredth of the
+* mismatch, and its delvto is copied to the four halves after every reset, because reset restores
+* the drawn values. Zeroing them instead would also remove the corner's shift away from tt.
+XQUADREF 0 0 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 mult=10000 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .control
 let lo = -0.08
 let hi = 0.08
@@ -67,10 +73,11 @@ repeat 12
   alterparam trial = $&split
   alterparam preset = $&opposite
   reset
-  alter @m.xdut.xin1a.msky130_fd_pr__nfet_01v8[delvto] = 0
-  alter @m.xdut.xin1b.msky130_fd_pr__nfet_01v8[delvto] = 0
-  alter @m.xdut.xin2a.msky130_fd_pr__nfet_01v8[delvto] = 0
-  alter @m.xdut.xin2b.msky130_fd_pr__nfet_01v8[delvto] = 0
+  let quad_delvto = @m.xquadref.msky130_fd_pr__nfet_01v8[delvto]
+  alter @m.xdut.xin1a.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+  alter @m.xdut.xin1b.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+  alter @m.xdut.xin2a.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+  alter @m.xdut.xin2b.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
   save v(q) v(vdd)
   tran 5p 15n 0 10p
   let last = length(time) - 1
@@ -113,10 +120,11 @@ end
 alterparam trial = 0.1
 alterparam preset = -0.1
 reset
-alter @m.xdut.xin1a.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xin1b.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xin2a.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xin2b.msky130_fd_pr__nfet_01v8[delvto] = 0
+let quad_delvto = @m.xquadref.msky130_fd_pr__nfet_01v8[delvto]
+alter @m.xdut.xin1a.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+alter @m.xdut.xin1b.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+alter @m.xdut.xin2a.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+alter @m.xdut.xin2b.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
 save v(q) v(sae) v(vdd)
 tran 2p 15n 0 5p
 let half = v(vdd)[0] / 2
@@ -128,10 +136,11 @@ destroy all
 alterparam trial = -0.1
 alterparam preset = 0.1
 reset
-alter @m.xdut.xin1a.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xin1b.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xin2a.msky130_fd_pr__nfet_01v8[delvto] = 0
-alter @m.xdut.xin2b.msky130_fd_pr__nfet_01v8[delvto] = 0
+let quad_delvto = @m.xquadref.msky130_fd_pr__nfet_01v8[delvto]
+alter @m.xdut.xin1a.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+alter @m.xdut.xin1b.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+alter @m.xdut.xin2a.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
+alter @m.xdut.xin2b.msky130_fd_pr__nfet_01v8[delvto] = $&quad_delvto
 save v(q) v(sae) v(vdd)
 tran 2p 15n 0 5p
 let half = v(vdd)[0] / 2
@@ -141,6 +150,7 @@ if q_down - sae_down gt decision
   let decision = q_down - sae_down
 end
 let decision_ns = decision * 1e9
+echo "quad_delvto_v = $&quad_delvto"
 print decision_ns
 .endc
 

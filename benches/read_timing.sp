@@ -8,7 +8,7 @@ finassist read timing: wordline, SAE and the bit 15 split on the two reads of th
 .tran 20p {stop_time} 0 50p
 
 .control
-save q15 xmem.pre_b xmem.wl0 xmem.wl15 xmem.sae xmem.bl15 xmem.blb15 xmem.xper.rwl xmem.xper.rbl xmem.xper.wlen
+save q15 xmem.pre_b xmem.wl0 xmem.wl15 xmem.iso xmem.sae xmem.bl15 xmem.blb15 xmem.xper.rwl xmem.xper.rbl xmem.xper.wlen
 save i(vseq) i(vdec) i(vcol)
 run
 
@@ -30,7 +30,15 @@ foreach read 0 1
   meas tran sae_on when v(xmem.sae)=$&vhalf rise=1 td=$&start
   meas tran sae_off when v(xmem.sae)=$&vhalf fall=1 td=$&start
   meas tran sae_edge trig v(xmem.sae) val=$&v10 rise=1 td=$&start targ v(xmem.sae) val=$&v90 rise=1 td=$&start
+  meas tran sae_fall_edge trig v(xmem.sae) val=$&v90 fall=1 td=$&start targ v(xmem.sae) val=$&v10 fall=1 td=$&start
+  meas tran iso_edge trig v(xmem.iso) val=$&v10 rise=1 td=$&start targ v(xmem.iso) val=$&v90 rise=1 td=$&start
+  meas tran iso_fall_edge trig v(xmem.iso) val=$&v90 fall=1 td=$&start targ v(xmem.iso) val=$&v10 fall=1 td=$&start
+  meas tran iso_up when v(xmem.iso)=$&v90 rise=1 td=$&start
+  meas tran sae_leaves when v(xmem.sae)=$&v10 rise=1 td=$&start
+  meas tran sae_down when v(xmem.sae)=$&v10 fall=1 td=$&start
+  meas tran iso_leaves when v(xmem.iso)=$&v90 fall=1 td=$&start
   meas tran bl_at find v(xmem.bl15) at=$&sae_on
+  meas tran rbl_at_close find v(xmem.xper.rbl) at=$&wl_off
   meas tran blb_at find v(xmem.blb15) at=$&sae_on
   meas tran bl_min min v(xmem.bl15) from=$&start to=$&sae_off
   meas tran blb_min min v(xmem.blb15) from=$&start to=$&sae_off
@@ -41,6 +49,7 @@ foreach read 0 1
 * The replica bitline is the kill: its fall through VDD/2 ends the read wordline at the enable gate.
   let f = 1e9 * (wlen_off - rbl_trip)
   echo "kill_to_wlen_fall_ns_read$read = $&f"
+  echo "rbl_at_wordline_off_v_read$read = $&rbl_at_close"
   let f = 1e9 * (pre_off - sae_off)
   echo "sae_off_to_precharge_ns_read$read = $&f"
   let f = 1e9 * (sae_on - wl_on)
@@ -53,6 +62,17 @@ foreach read 0 1
   echo "wordline_ns_read$read = $&f"
   let f = 1e9 * sae_edge
   echo "sae_edge_ns_read$read = $&f"
+  let f = 1e9 * iso_edge
+  echo "iso_edge_ns_read$read = $&f"
+  let f = 1e9 * sae_fall_edge
+  echo "sae_fall_edge_ns_read$read = $&f"
+  let f = 1e9 * iso_fall_edge
+  echo "iso_fall_edge_ns_read$read = $&f"
+* ISO at 90% ahead of SAE at 10%, on the way up and, reversed, on the way down
+  let f = 1e9 * (sae_leaves - iso_up)
+  echo "iso_lead_ns_read$read = $&f"
+  let f = 1e9 * (iso_leaves - sae_down)
+  echo "iso_lag_ns_read$read = $&f"
   let f = 1e9 * (sae_off - start)
   echo "clk_to_sae_off_ns_read$read = $&f"
   echo "split_mv_read$read = $&split"

@@ -444,6 +444,30 @@ let data_errors = data_errors + (b ne 3)
 let b = -1
 meas tran b find dlw at=$&s5 >> meas.log
 let data_errors = data_errors + (b ne 23100)
+* dl against WE on both writes: the whole word still in place as WE falls through 90%.
+let t_we_end = big
+meas tran t_we_end when v(we)=$&v90 fall=1 >> meas.log
+let b = -1
+meas tran b find dlw at=$&t_we_end >> meas.log
+let data_errors = data_errors + (b ne 42435)
+let t_we_end = big
+meas tran t_we_end when v(we)=$&v90 fall=2 >> meas.log
+let b = -1
+meas tran b find dlw at=$&t_we_end >> meas.log
+let data_errors = data_errors + (b ne 23100)
+* The second write flips every dl bit. Its last crossing is printed against WE leaving 10%; a
+* negative figure means each write driver first pulls the bitline of the old data.
+let t_we_on = big
+meas tran t_we_on when v(we)=$&v10 rise=2 >> meas.log
+let dl_last = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let t_dl = big
+  meas tran t_dl when v(dl$bit)=$&vh cross=1 td=$&t_clk_r4 >> meas.log
+  if t_dl gt dl_last
+    let dl_last = t_dl
+  end
+end
+let dl_to_we = t_we_on - dl_last
 * Energy of each period from vseq. The core figure takes off C*vdd^2 for each load that the period
 * charges as the stimulus means it to (the controls that pulse, the al and dl bits that rise), in fF.
 let q = 0
@@ -536,6 +560,8 @@ let f = edge_al0*1e9
 echo "edge_al0_ns = $&f"
 let f = edge_dl0*1e9
 echo "edge_dl0_ns = $&f"
+let f = dl_to_we*1e9
+echo "dl_to_we_ns = $&f"
 echo "energy_write_assist_pj = $&e_write_assist"
 echo "energy_write_assist_core_pj = $&e_write_assist_core"
 echo "energy_read_pj = $&e_read"

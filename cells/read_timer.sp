@@ -42,8 +42,8 @@ XWNB rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.
 XWPB rblb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write hold
 XSI rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isolation pair device, held off
 XSIB rblb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isolation pair device, held off
-Crbl rbl vss 17.9f $ bitline wiring, as extracted from the drawn column
-Crblb rblb vss 17.1f $ bitline wiring, as extracted from the drawn column
+Crbl rbl vss 8f $ wire of the shorter column's bitline, estimated until its extraction
+Crblb rblb vss 8f $ wire of the shorter column's bitline, estimated until its extraction
 
 * TRIP
 * The replica bitline itself is the kill (rbl, kill_b at the decoder's enable gate), so the read
@@ -52,19 +52,29 @@ XTP trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XTN trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, releases the trip once the precharge is on
 
 * ISOLATION AND SENSE ENABLE
-* rden is low outside the read window, so ISO and SAE fall at the clock's fall, before the precharge.
-* ISO turns the sense amplifiers' isolation pairs off; SAE follows from ISO through one more gate,
-* so the pairs are off before any tail conducts.
-XSN1 iso_b trip iso_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair into the ISO driver
-XSN2 iso_s rden vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, early input at the rail
+* ISO is the trip held until the precharge. It must not fall with rden, because the quad's gates,
+* pulled down by the falling tail during the decision, would then share their charge with the
+* high bitline before the precharge is on. SAE follows ISO through a buffer and a NAND with rden,
+* so the pairs are off before a tail conducts, and SAE ends at the fall of rden, three delay cells
+* before PRE_B and ISO fall.
+XSN1 iso_b trip iso_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair into the ISO driver, sets the trip to ISO delay
+XSN2 iso_s pre_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, early input at the rail
 XSP1 iso_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds iso_b high until the replica trips
-XSP2 iso_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the ISO fall edge at the end of rden
-XIP iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sixteen isolation pairs and their wire
-XIN iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XEN1 sae_b iso sae_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ SAE one gate after ISO
+XSP2 iso_b pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends ISO once the precharge is on
+XIP iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ ISO about 145 fF (32 pair gates, 16 x 2.1 fF wire): rise under 0.3 ns at ss_cold
+XIN iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the fall is not timed, it lands inside the precharge
+
+* ISO to SAE
+* SAE takes ISO through two small inverters so that ISO has passed 90% before SAE leaves 10%.
+* Straight from ISO, the NAND would start when ISO is barely past its threshold.
+XBN1 iso_d1 iso vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, with the wide pfet waits for ISO past VDD/2
+XBP1 iso_d1 iso vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.98 ps=3.98 $ 4x the nfet, raises the threshold
+XBN2 iso_d2 iso_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the NAND
+XBP2 iso_d2 iso_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the NAND
+XEN1 sae_b iso_d2 sae_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair into the SAE driver
 XEN2 sae_m rden vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rden ends SAE at once
-XEP1 sae_b iso vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEP2 sae_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDP sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 220 fF of sense amplifiers and wire
-XDN sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fall under 0.3 ns at ss_cold
+XEP1 sae_b iso_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XEP2 sae_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends SAE one stage after rden, ahead of ISO
+XDP sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ SAE 209 fF of sense amplifiers and wire: rise 0.28 ns at ss_cold
+XDN sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ SAE 209 fF: fall 0.29 ns at ss_cold
 .ends read_timer
