@@ -9,10 +9,12 @@ finassist plot_read: waveforms of bit 15 through reads of rows 15 and 0, which h
 .tran 20p {stop_time} 0 50p
 
 .control
-save clk xper.wlen xper.rden wl0 wl15 sae pre_b bl blb q
+save clk xper.wlen xper.rden wl0 wl15 iso sae pre_b bl blb q xcol.xcore.xsense.sbl xcol.xcore.xsense.sblb
 run
 let wlen = v(xper.wlen)
 let rden = v(xper.rden)
+let sbl = v(xcol.xcore.xsense.sbl)
+let sblb = v(xcol.xcore.xsense.sblb)
 
 * SPLIT AT SAE
 * BL - BLB where SAE rises through VDD/2, on the read of row 15 and then of row 0.
@@ -34,6 +36,6 @@ echo "read_ns = $&read_ns"
 
 set wr_singlescale
 set wr_vecnames
-wrdata plot_read.txt clk wlen rden wl0 wl15 sae pre_b bl blb q
+wrdata plot_read.txt clk wlen rden wl0 wl15 iso sae pre_b bl blb sbl sblb q
 .endc
 .end

@@ -51,15 +51,24 @@ Crblb rblb vss 8f $ wire of the shorter column's bitline, estimated until its ex
 XTP trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trips above VDD/2 against the minimum NMOS
 XTN trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, releases the trip once the precharge is on
 
+* SETTLING DELAY
+* The read wordline closes two gates after the trip, while the bitline is still falling fast, and
+* the quad's gates follow it through the pair with a time constant of about 0.15 ns at ss_cold.
+* Two long-channel inverters hold ISO off until the gates have caught up with the frozen bitlines.
+XDN1 trip_d1 trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, delay at little charge
+XDP1 trip_d1 trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDN2 trip_late trip_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the 4 um NAND input
+XDP2 trip_late trip_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * ISOLATION AND SENSE ENABLE
 * ISO is the trip held until the precharge. It must not fall with rden, because the quad's gates,
 * pulled down by the falling tail during the decision, would then share their charge with the
 * high bitline before the precharge is on. SAE follows ISO through a buffer and a NAND with rden,
 * so the pairs are off before a tail conducts, and SAE ends at the fall of rden, three delay cells
 * before PRE_B and ISO fall.
-XSN1 iso_b trip iso_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair into the ISO driver, sets the trip to ISO delay
+XSN1 iso_b trip_late iso_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair into the ISO driver, sets the trip to ISO delay
 XSN2 iso_s pre_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, early input at the rail
-XSP1 iso_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds iso_b high until the replica trips
+XSP1 iso_b trip_late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds iso_b high until the replica trips
 XSP2 iso_b pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends ISO once the precharge is on
 XIP iso iso_b vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ ISO about 145 fF (32 pair gates, 16 x 2.1 fF wire): rise under 0.3 ns at ss_cold
 XIN iso iso_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the fall is not timed, it lands inside the precharge

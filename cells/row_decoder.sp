@@ -67,8 +67,9 @@ Cwlen wlen_b vss 5f $ enable line over sixteen rows
 * REPLICA ROW
 * Held on by rden, which stays high on reads until the clock falls, so the replica bitline always
 * trips and SAE always fires, even on a read whose wordline WLEN has already closed. rden_b carries
-* far less than the enable line, so the replica row leads a row by 0.05 to 0.11 ns over the corners,
-* and the read's split is set with that lead.
+* far less than the enable line. Its driver's PMOS is kept small, so that the replica row no longer
+* leads the addressed row at the fast corners and the wordline stays open long enough for the split
+* that the quad's gates settle to.
 XMrin rden_b rden vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 XMrip rden_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum for the pfet
 XMrrpw rrs1 rden_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ stack of two at 0.7: half the pull-up of a row's stack of three at 2
@@ -76,7 +77,7 @@ XMrrpe rrsel rden_b rrs1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.
 XMrrne rrsel rden_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.0 ps=2.0 $ half of a row's enable NMOS
 XMrrmn rrwl_b rrsel vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.0 ps=2.0 $ half of the row inverter
 XMrrmp rrwl_b rrsel vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the row inverter
-XMrrdp rwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half of the row driver
+XMrrdp rwl rrwl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ slower than a row driver: the later kill gives the quad's gates a settled split of 150 mV or more at ff_hot, 1.4 V
 XMrrdn rwl rrwl_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the row driver
 Crwl rwl vss 10f $ a third of a wordline's wire (29.8 fF over sixteen columns); the sixteen replica cells carry a row's 32 pass gates
 

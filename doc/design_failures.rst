@@ -691,3 +691,147 @@ Fix, each measured on the same eight margins or runs:
   three.
 
 The six sign-off runs then took 4.5 to 5.5 minutes each with seven runs at once.
+
+ISO released before the precharge
+---------------------------------
+
+The first read timer with the isolation pair took ISO and SAE from the same NAND of the trip
+and rden, so ISO fell at the clock's fall with SAE, about 1.35 ns before PRE_B. An array run at
+ss_cold, 1.4 V (old column, schematic bits 0 to 14) read every bit correctly, but the high
+bitline of bit 15 fell 217 to 235 mV between the SAE rise and the precharge. During the
+decision the floating quad gates follow the falling tail down by about 1 V, and once the pair
+conducted again they shared that charge with the high bitline before the precharge was on.
+
+Fix: ISO is the trip held until the precharge (NAND of the trip and PRE_B), so the pair conducts
+again only while the precharge restores both the bitlines and the quad gates. SAE still ends at
+the fall of rden, three delay cells earlier. The read timing bench gives ISO at 90% 0.15 to
+0.29 ns ahead of SAE at 10% at 1.4 V, and SAE low 2.0 to 2.7 ns before ISO falls.
+
+ISO and SAE from one edge
+-------------------------
+
+In the same first cut SAE's NAND took ISO directly and began to switch as soon as ISO passed its
+threshold, so ISO at 90% led SAE at 10% by only 25 ps at tt, and by 7 ps in the offset bench. ISO's
+fall was also slow at ss_cold (0.34 to 0.38 ns) through a series pair of 2 um PMOS.
+
+Fix: SAE takes ISO through two small inverters, the first with a 4:1 PMOS so that it switches
+only once ISO is past VDD/2. The ISO driver was resized for the redrawn column's 2.1 fF of ISO
+wire a column (15/4 um against 22/8 um for the old 8.9 fF).
+
+Replica bitline cannot stop at its trip
+---------------------------------------
+
+The plan asked for a replica row that its own trip turns off, so that the replica bitline does
+not swing fully. At ss_cold, 1.4 V, the replica bitline passes VDD/2 0.16 to 0.18 ns after the
+replica wordline, while the kill takes another 0.33 ns to close a wordline, and the replica
+bitline is at 1 to 8 mV when the wordline closes at every corner. Sixteen replica cells drain it
+about ten times faster than any closing path of the same depth can act. A replica bitline left
+mid-rail would keep the 16 um kill gate and the trip inverter conducting, and a slower replica
+would delay the kill, which costs far more charge in the sixteen columns.
+
+Fix: none. Only the replica bitline's wire follows the shorter column (8 fF against 17.9 fF),
+which saves about 0.06 pJ a read at tt.
+
+Data latches too late at ss_cold
+--------------------------------
+
+Kit latches with reset (dlrtp_1), open for a pulse from the write clock gate's rise to the first
+delay cell, were tried in place of the sixteen data flops. DL then settles about 0.38 ns after
+the write clock at tt but 2.25 ns at ss_cold, after WLEN (2.21 ns), so no slot for WE is left
+between DL and the wordline. Delaying WE further gave two order errors at ss_cold. The
+``sequencer`` bench measured the latches' saving at tt as only 0.05 pJ a write and 0.04 pJ a
+read, where the plan expected 0.40 pJ a write: most of a flop's charge on a write goes into its
+output and the DL line, which a latch drives as well. The pulse also needs seven added timing
+constraints in the flow.
+
+Fix: the flops stay. The sequencer bench now also checks that the whole DL word is still in place
+as WE falls on both writes, and prints the time from the last DL bit at VDD/2 to WE leaving 10%
+(``dl_to_we_ns``), which is -0.02 to -0.16 ns: each write driver first pulls the bitline of the
+old data for that long. The project row data_before_write_enable judges DIN of bit 15 at VDD/2
+against WE at VDD/2 and is met.
+
+Isolation pair costs more than it saves
+---------------------------------------
+
+The plan expected the pair to save about 0.5 pJ a read net of its enable line, because the quad
+took 0.42 to 0.45 V off both bitlines after each decision. Measured at tt with the ``current``
+bench on the old column, the pair and the first read timer raised the supply current from
+0.380 to 0.400 mA (columns 0.198 to 0.193 mA, decoder and read timer 0.068 to 0.092 mA). The
+ledger of that run shows why. The quad's floating gates now fall about 1.2 V with the tail on
+each read and are restored from VDD (0.72 pJ a read for sixteen columns), and on writes they
+follow the pulled bitline down to about one PMOS threshold (0.46 pJ a write), so the charge the
+bitlines no longer give is taken by the gates. ISO itself was 230 fF (0.76 pJ a read). A deck of
+one column read at tt gave the same result: the sense amplifier draws 55.4 fC a read with the
+pair against 64.9 fC without, while ISO takes 178 fC.
+
+Fix: the pair stays, because it keeps the decision off the bitlines and the quad out of the
+kick. Its cost was cut by the redrawn column's shorter ISO wire (2.1 fF a column) and a smaller
+ISO driver.
+
+Systematic offset from the quad's floating gates
+------------------------------------------------
+
+With no mismatch the ``offset`` bench gave +11.8 mV on the first column with the pair, against
++0.4 mV on the schematic, and 40 samples gave sigma 6.02 mV about a mean of +10.1 mV. The
+quad's gates float and fall about 1 V during the decision, so any difference in their fixed
+capacitance becomes offset, about 45 mV a femtofarad. On the redrawn column the extraction gives
+sbl 4.60 fF and sblb 4.69 fF, most of the difference on the coupling to VDD (0.51 against
+0.64 fF), and the nominal offset is +5.5 mV.
+
+Fix: not yet made. The two gate nets must agree within about 0.02 fF, as set_drain and
+reset_drain do. The offset sigma meets its limit with the mean included in each sample.
+
+Kick spread on the short bitline
+--------------------------------
+
+The redrawn column with the old MIMs (Cb 19 fF, Cg 15 fF) gave -0.226 V at ss_cold, 1.4 V and
+-0.396 V at ff_hot, 1.95 V on the column alone, 4 mV inside the deep end. Scaling the ratio
+alone could not hold 49 mV inside both ends, because the spread between the 1.4 V cap-low and
+1.95 V cap-high corners was 160 to 170 mV against the 152 mV that leaves. Runs of the
+``column_boost`` row with Cb and Cg from 15 to 20 fF and 12 to 28 fF showed the spread falling
+as Cg's share grows (169 mV at 15/12 fF, 145 mV at 18/24 fF).
+
+Fix: Cb 18.7 fF and Cg 25.4 fF. The column alone gives -0.205 V to -0.351 V and the macro's
+``boost`` bench -0.202 V to -0.343 V, 49 mV or more inside both ends of the window. Cb is
+about 2% smaller than before, so the kick's charge is about as before.
+
+Redrawing the column short
+--------------------------
+
+The column was redrawn so that only the precharge, the write pull-downs and holds and the
+isolation pair touch the bitline, at its ends, with mirrored cell pairs that share a bitline
+contact. Each step was kept only with DRC and LVS clean. The slips on the way:
+
+- pull_bl and pull_blb shared one track with their risers on the wrong sides, which shorted them
+  to clamp_g (LVS). A shared track now needs each riser on its own side.
+- The two-column cell needs every port labelled in its own top cell, not inside the column
+  instances. The labels moved up, numbered by bit.
+- The access-gate NPC pads of two mirrored cells came 0.19 um apart against 0.27 um. One NPC box
+  now runs from the contact row to each pad and merges with its mirror.
+- Dropping the far substrate tap of a cell pair, and leaving the clamp and kick row untapped,
+  broke Magic's latch-up rule (LU.2). The tap stays, strapped under the bitline on local
+  interconnect, and a tap strip runs below the kick row.
+- BOOST grew from 4.1 to 5.8 fF while the kick rows' gate channels faced away from each other.
+  Facing them brought it back to 4.4 fF.
+- With the kick devices beyond the bitline's end their risers grew long, and nbl went from 7.9 to
+  20.6 fF and plate from 5.0 to 11.4 fF. Moving the clamp and kick rows next to the MIM landing
+  gives 11.7 and 9.6 fF, mostly plate to nbl coupling in parallel with Cb.
+
+The result is 118 um tall and 851 um2 against the 640 um2 aim. Every net takes its own track in
+every channel, so reaching the aim needs channels shared between facing rows or a narrower pitch
+with a redrawn cell.
+
+Quad gates behind the bitline at ISO
+------------------------------------
+
+With ISO raised two gates after the trip, the quad's gates were still following the falling
+bitline through the pair when ISO cut them off. The ``plot_read`` runs showed 193 mV between the
+quad's gates against 544 mV between the bitlines at ss_cold, 1.4 V, and 215 against 400 mV at
+tt, 1.8 V, so the sense amplifier got about half of the split that the read_split row measured.
+The gates lag the bitline by a time constant of about 0.15 ns at ss_cold.
+
+Fix: two long-channel inverters between the trip and ISO hold the pair on until the gates have
+settled on the frozen bitlines (387 mV on the quad against 409 mV between the bitlines at
+ss_cold, 328 against 352 mV at tt). The bitlines then share the quad's charge, so their split at
+SAE is the settled one, about a fifth smaller than before at the fast corners (204 mV against
+255 mV at ff_hot, 1.4 V, in the read timing bench). Read access grows by about 0.6 ns at ss_cold.

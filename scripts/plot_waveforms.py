@@ -149,10 +149,13 @@ def plot_read(columns, title, output, vdd):
     plt, figure, controls, lines = new_figure(title)
     controls.plot(nanoseconds, shown["clk"], color="0.6", linewidth=0.8, label="CLK")
     controls.plot(nanoseconds, shown["wl0"], color="tab:blue", linewidth=1.0, label="WL0")
+    controls.plot(nanoseconds, shown["iso"], color="tab:purple", linewidth=1.0, label="ISO")
     controls.plot(nanoseconds, shown["sae"], color="tab:red", linewidth=1.0, label="SAE")
 
     lines.plot(nanoseconds, shown["bl"], color="tab:blue", linewidth=1.0, label="BL")
     lines.plot(nanoseconds, shown["blb"], color="tab:orange", linewidth=1.0, label="BLB")
+    lines.plot(nanoseconds, shown["sbl"], color="tab:blue", linewidth=0.8, linestyle=":", label="quad gate, BL side")
+    lines.plot(nanoseconds, shown["sblb"], color="tab:orange", linewidth=0.8, linestyle=":", label="quad gate, BLB side")
     lines.plot(nanoseconds, shown["q"], color="tab:green", linewidth=1.0, linestyle="--", label="Q")
     for axes in (controls, lines):
         axes.axvline(sense * 1e9, color="tab:red", linewidth=0.6, linestyle=":")
@@ -178,7 +181,8 @@ def main():
         columns = read_vectors(arguments.run / f"{bench}.txt", ["clk", "wl15", "boost", "bl", "blb", "cell_q", "cell_qb"])
         plot_write(columns, f"Assisted writes of 0 and 1 into row 15, {conditions}", arguments.output, vdd)
     else:
-        columns = read_vectors(arguments.run / f"{bench}.txt", ["clk", "wl0", "sae", "bl", "blb", "q"])
+        columns = read_vectors(arguments.run / f"{bench}.txt",
+                               ["clk", "wl0", "iso", "sae", "bl", "blb", "sbl", "sblb", "q"])
         plot_read(columns, f"Read of row 0, {conditions}", arguments.output, vdd)
 
 

@@ -14,7 +14,7 @@ MIM against MIM so that it holds between -0.15 and -0.40 V over the capacitor co
  | sky130_fd_sc_hd cells)    |                                       |
  +---------------------------+                                       |
    | WLEN AL[3:0]   | RDEN                                           |
- +-------------+  +------------+  SAE                                |
+ +-------------+  +------------+  ISO SAE                            |
  | row_decoder |  | read_timer |---------------------+               |
  | NAND-NOR,   |<-| replica    |  RBL (kill)         |               |
  | WL drivers, |  | bitline    |                     |               |
@@ -24,7 +24,7 @@ MIM against MIM so that it holds between -0.15 and -0.40 V over the capacitor co
  +-------------+-----+-------------+-------------------+
  | column 0    | ... | column 14   | column 15 (drawn) |
  | schematic   |     | schematic   | 16 bitcells       |
- |             |     |             | precharge         |
+ |             |     |             | precharge, ISO    |
  |             |     |             | write_driver+MIMs |
  |             |     |             | sense_amp         |
  +-------------+-----+-------------+-------------------+
@@ -36,8 +36,10 @@ takes one CLK period. The sequencer registers the address, mode and data at the 
 the wordline one delay cell later, and kicks the bitline two cells after that on an assisted write.
 On a read, the replica row opens with the addressed row and stays on until CLK falls, and sixteen
 replica cells discharge a replica bitline. The replica bitline is the second input of the decoder's
-wordline enable gate, so when it falls the addressed wordline closes, and the read timer raises SAE
-from the same trip. The precharge returns in the low half of the clock.
+wordline enable gate, so when it falls the addressed wordline closes. From the same trip the read
+timer raises ISO, which cuts each sense amplifier's input quad off its bitlines, and then SAE. ISO
+stays high until the precharge returns in the low half of the clock, so the quad's gates, which
+the decision pulls down, never share their charge with a bitline that is not being restored.
 
 Bit 15, farthest from the decoder and the sequencer, is drawn (scripts/column_layout.py) and every
 macro bench simulates it as Magic's extracted netlist. Bits 0 to 14 are the same devices as a
@@ -51,18 +53,23 @@ schematic, with the wiring that the extraction of the drawn column gives.
 |---|---|---|
 | bitcell | cells/bitcell.sp | 6T, pull-down 0.84/0.15, pass gate and pull-up 0.42/0.15 |
 | precharge | cells/precharge.sp | two precharge PMOS and an equaliser |
-| write_driver | cells/write_driver.sp | pull-downs to NBL, PMOS holds on the high bitline, clamp, kick inverter, Cb 19 fF and Cg 15 fF |
-| sense_amp | cells/sense_amp.sp | StrongARM latch with a common-centroid input quad, SR latch holding Q |
+| write_driver | cells/write_driver.sp | pull-downs to NBL, PMOS holds on the high bitline, clamp, kick inverter, Cb 18.7 fF and Cg 25.4 fF |
+| sense_amp | cells/sense_amp.sp | PMOS isolation pair (2/0.15) on ISO, StrongARM latch with a common-centroid input quad, SR latch holding Q |
 | row_decoder | cells/row_decoder.sp | two 2-to-4 NAND predecoders, a wordline enable gate (WLEN and the replica bitline), NOR per row, wordline drivers, half-size replica row held by RDEN |
-| read_timer | cells/read_timer.sp | replica bitline with sixteen replica cells, trip inverter, SAE gated by RDEN |
-| column | cells/column.sp | sixteen bitcells with their periphery (column_core), drawn |
+| read_timer | cells/read_timer.sp | replica bitline with sixteen replica cells, trip inverter, ISO from the trip held until the precharge, SAE after ISO and gated by RDEN |
+| column | cells/column.sp | sixteen bitcells with their periphery (column_core), drawn; cells/column_pair.sp is two columns side by side |
 | sequencer | rtl/sequencer.sv | clock gates, three kit delay cells and one gate per control; WE rises from a delayed write clock, after DL |
 | macro | cells/sram16x16.sp, cells/periphery.sp | sequencer, decoder and read timer; bits 0 to 14 as column_load, bit 15 as column |
 | error model | model/ | write margin of one cell in both write directions by bisection, quadratic fits, a several-start failure-point search and mixture importance sampling, with delvto sigmas read back from the kit's mismatch (doc/error_model.rst) |
 
-The layout is 7.2 um wide (the pitch is set by a row of write-driver devices) and 967 um2 in
-area. It passes the kit's KLayout DRC deck and Magic's full rules with no error, and LVS matches
-its schematic (signoff/column.toml).
+The column is 7.2 um wide, 118 um tall and 851 um2 in area, against an aim of 640 um2 (40 um2 a
+bit). Only the precharge, the write driver's pull-downs and holds and the isolation pair touch the
+bitline, at the two ends of the cells, and the rest of the sense amplifier and write driver lies
+beyond them. Each bitline is 15.6 fF (BL) and 15.8 fF (BLB) in the extraction at tt, 9.2 and
+9.4 fF of it wire. DIN and Q end inside the column on their own vertical tracks (DIN at the top,
+Q at the bottom), and every shared net crosses the full pitch, so columns tile by abutment. The
+column and a cell of two columns side by side pass the kit's KLayout DRC deck and Magic's full
+rules with no error and match their schematics in LVS (signoff/column.toml).
 
 ## Results
 
