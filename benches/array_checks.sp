@@ -107,8 +107,10 @@ let read_split_mv = split_min * 1e3
 * ISOLATION
 * On each read, ISO at 90% of VDD ahead of SAE at 10%, and the fall of the high bitline of bit 15
 * from the SAE rise to the start of the precharge. A read whose SAE or ISO edge is missing, or whose
-* ISO is below 90% when SAE starts, counts as no lead.
-let iso_high = 0.9 * 2 * vhalf
+* ISO is below 90% when SAE starts, counts as no lead. The precharge starts as PRE_B leaves 90% of
+* VDD: by its 50% point the equaliser already pulls the high bitline towards the low one, by up to
+* 30 mV at ff_hot with a 300 mV split.
+let level_90 = 0.9 * 2 * vhalf
 let sae_low = 0.1 * 2 * vhalf
 let iso_lead_min = 1
 let droop_max = 0
@@ -122,9 +124,9 @@ while read le 32
   meas tran sae_at when v(xmem.sae)=$&vhalf rise=$&read
   if sae_start gt 0
     let window = sae_start - 5e-9
-    meas tran iso_at when v(xmem.iso)=$&iso_high rise=last from=$&window to=$&sae_start
+    meas tran iso_at when v(xmem.iso)=$&level_90 rise=last from=$&window to=$&sae_start
     meas tran iso_then find v(xmem.iso) at=$&sae_start
-    if iso_at gt 0 and iso_then ge iso_high
+    if iso_at gt 0 and iso_then ge level_90
       let lead = sae_start - iso_at
     else
       let lead = -1e-9
@@ -134,7 +136,7 @@ while read le 32
   end
   let iso_lead_min = min(iso_lead_min * 1e9, lead * 1e9) / 1e9
   if sae_at gt 0
-    meas tran pre_at when v(xmem.pre_b)=$&vhalf fall=1 from=$&sae_at
+    meas tran pre_at when v(xmem.pre_b)=$&level_90 fall=1 from=$&sae_at
   end
   if pre_at gt 0
     meas tran bl_at find v(xmem.bl15) at=$&sae_at

@@ -94,13 +94,32 @@ Five attempts were run, each with the ``current`` bench at tt:
    costs. After: 0.380 mA (sequencer 0.113, decoder and read timer 0.068, columns 0.198), and
    0.317 mA with ASSIST low.
 
-The row stays on the pending list with its figure. The ledger shows why: a write costs 7.5 pJ and
-a read 6.2 pJ against 5.4 pJ an access, and no single item is as large as the gap. The kick costs
+After five attempts the row stayed on the pending list. The ledger showed why: a write cost 7.5 pJ
+and a read 6.2 pJ against 5.4 pJ an access, and no single item is as large as the gap. The kick costs
 about 1.3 pJ a write, the sixteen sense amplifiers about 2.9 pJ a read with an input quad that the
 offset holds, and the sequencer's cells about 1.4 pJ a write beyond the lines they drive. The
 largest cuts left are a sense amplifier drawn with less coupling from each bitline to its drain,
 so that a smaller quad keeps its offset, a replica row that its own trip turns off, and cheaper
 data registers.
+
+6. The column's charge cut at its sources, each lever measured with the ``current`` bench at tt
+   on its own commit (energy ledger, After the sixth attempt). The isolation pair with its first
+   read timer raised the bench from 0.380 to 0.400 mA, because the quad's floating gates and the
+   ISO line take the charge that the bitlines no longer give (see Isolation pair costs more than it
+   saves). The redrawn column, with each bitline at 17 fF against 28.8 fF and its periphery
+   beyond the bitline's ends, brought it to 0.3715 mA, the re-centred kick to 0.3709 mA, and ISO
+   held until the precharge with a driver for the shorter ISO wire and a replica bitline of the
+   shorter column to 0.3667 mA. The settling delay before ISO and the slower replica row driver,
+   which give the sense amplifier the split that the read_split row measures, cost 3.1 uA, so
+   the design ends at 0.370 mA (sequencer 0.111, decoder and read timer 0.080, columns
+   0.178 mA), and 0.307 mA with ASSIST low. Data latches saved 0.05 pJ a write and missed the
+   write timing at ss_cold, and a replica row that its trip turns off cannot act before the
+   replica bitline is near ground, so neither was taken.
+
+After six attempts the row is out of reach for this architecture: a write costs 7.0 pJ and a read
+6.3 pJ against 5.4 pJ an access, and no lever left is as large as the gap. It stays on the
+pending list at 0.370 mA. The lowest figure of the attempt, 0.3667 mA, came from a step whose
+sense amplifier saw only half of the split, so it was not kept.
 
 SAE edge slower than planned at ss_cold
 ---------------------------------------
@@ -835,3 +854,25 @@ settled on the frozen bitlines (387 mV on the quad against 409 mV between the bi
 ss_cold, 328 against 352 mV at tt). The bitlines then share the quad's charge, so their split at
 SAE is the settled one, about a fifth smaller than before at the fast corners (204 mV against
 255 mV at ff_hot, 1.4 V, in the read timing bench). Read access grows by about 0.6 ns at ss_cold.
+
+An array run at ff_hot, 1.4 V, then gave a least settled split of 112 mV against the 150 mV of
+the read_split row. At that corner the replica bitline passed VDD/2 0.04 ns before the addressed
+wordline rose, so the wordline pulse (0.14 ns) was set by the kill path's gates alone, and taking
+four cells off the replica wordline moved the split by 1%. The replica row's driver PMOS was
+then cut from 2.5 to 1.6 um, so that the replica row no longer leads the addressed row. The
+array run at ff_hot, 1.4 V, gives a least split of 297 mV, and the read timing bench 365 mV at
+ff_hot and 817 mV at ss_cold, 1.4 V. The larger swing costs about 0.15 pJ a read at tt.
+
+Bitline droop measured into the precharge
+-----------------------------------------
+
+The bitline_droop row first ended its window where PRE_B fell through VDD/2. An array run at
+ff_hot, 1.4 V, with the slower replica row gave 33 to 34 mV on most reads but 64 mV on the first
+read of each pass. The waveform of a ``plot_read`` run at the same corner showed the high bitline
+losing 26 mV to leakage between SAE and the clock's fall, and then a further 55 mV as PRE_B
+fell: at its 50% point the equaliser and the precharge PMOS already conduct, and with a 300 mV
+split the equaliser pulls the high bitline towards the low one. That fall is the precharge's own
+and not a droop before it.
+
+Fix: the window ends where PRE_B leaves 90% of VDD, before any precharge device conducts. The
+limit is unchanged.

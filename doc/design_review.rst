@@ -24,7 +24,7 @@ schematic, and the later ones simulate bit 15 extracted, as each status says.
      - CLK is the access clock, short intervals come from kit delay cells, D is registered
        through a clock gate on writes only, and the read wordline closes one delay cell after
        SAE.
-     - ``current`` bench at tt with one supply source per block. Run: 0.380 mA against 0.3 mA with bit 15 extracted (sequencer 0.113, decoder and read timer 0.068, columns 0.198) after the fifth attempt, not met and pending (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
+     - ``current`` bench at tt with one supply source per block. Run: 0.370 mA against 0.3 mA with bit 15 extracted (sequencer 0.111, decoder and read timer 0.080, columns 0.178) after the sixth attempt, not met and pending, out of reach for this architecture (first cut on the schematic: 0.3036 mA). The causes are in the design failure notes.
    * - 2
      - Posedge-to-negedge transfers and weak output drive of the sequencer overlap PRE_B and
        WE at ss_cold.
@@ -326,7 +326,8 @@ Smaller points of the same review:
 
 The plan's sixth attempt at the supply current (an isolated sense amplifier, a short bitline in a
 column that tiles, compact periphery and cheaper data registers) was reviewed before it was built.
-Its findings are rows 31 to 34, all open until that attempt lands.
+Its findings are rows 31 to 34. The runs named in them are from the sixth attempt's own runs on
+the redrawn column (bit 15 extracted), and the fresh-clone CI run named in doc/budgets.rst.
 
 .. list-table::
    :header-rows: 1
@@ -344,29 +345,38 @@ Its findings are rows 31 to 34, all open until that attempt lands.
      - Risks sense_offset
      - The pair gets its own enable, ISO, raised by the read timer one stage before SAE, sized near
        2/0.15 and counted in the offset budget and the read timer's load.
-     - Offset bench with the pair and ISO, and a project row on ISO ahead of SAE at every corner.
-       Open: the isolated sense amplifier is the next step of the supply current work.
+     - Offset bench with the pair and ISO from the read timer, and the project row iso_before_sae
+       on bit 15 in the array runs at every corner at 1.4 V. Run: ISO at 90% leads SAE at 10% by
+       0.13 ns at ff_hot (array, 1.4 V) and 0.14 to 0.29 ns in the read timing bench at 1.4 V, and
+       SAE is low 2.0 to 2.7 ns before ISO falls. Closed.
    * - 32
      - With the pair off, the quad's gates float, so the latch's share of the offset grows by an
        estimated 40 to 60%, leaving no room to halve the cross-coupled pair.
      - Risks sense_offset
      - The cross-coupled pair keeps its size, drain-to-gate coupling is kept small in the drawing,
        and the offset is measured with floating gates before any other size is cut.
-     - Offset bench, 40 samples, before and after each size change. Open, as row 31.
+     - Offset bench, 40 samples, before and after each size change. Run: sigma 6.02 mV over 40
+       samples with the pair and floating gates at tt, before any size change, on the first column
+       with the pair; no other size was cut, so the cross-coupled pair and the quad keep their
+       sizes. The drawn gate nets differ by 0.08 fF, which gives a nominal offset of +5.5 mV on the
+       redrawn column (design failure note Systematic offset from the quad's floating gates). Closed
+       for the pair; the balance of the gate nets is open.
    * - 33
      - The first targets of the sixth attempt cannot be reached with the levers named: net of the
        ledger's negative left-over they give 5.37 to 5.49 pJ an access against 4.8 pJ.
      - Blocks supply_current
      - Targets rebuilt lever by lever, with read levers added (compact sense amplifier, a replica
        that follows the shorter column and stops at the trip) and a 16 fF bitline.
-     - Energy ledger rerun lever by lever and the current bench. Open: supply_current stays in
-       signoff/pending at 0.380 mA.
+     - Energy ledger rerun after the attempt and the current bench for each lever (design
+       failure note Supply current over its limit, sixth attempt). Run: the isolation pair cost
+       more than it saved, and the other levers brought the bench to 0.370 mA (0.307 mA with ASSIST low). supply_current
+       stays in signoff/pending, and the row is out of reach for this architecture.
    * - 34
      - CI is over its time budget (57.8 and 65.1 min against 60).
      - Degrades margin
      - No gate is eased and no met row leaves CI; time comes from the runs themselves.
-     - Timed fresh-clone CI, recorded in doc/budgets.rst. Open: the run of a3d4ad8 took 96.5 min,
-       every bench about 1.6 times slower than before, and ci_time stays in signoff/pending.
+     - Timed fresh-clone CI, recorded in doc/budgets.rst. Run: CI_FINAL. No gate was eased and
+       no met row left CI, and ci_time stays in signoff/pending.
 
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up
 row applies.
