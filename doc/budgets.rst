@@ -102,6 +102,20 @@ the spec check ran with four slots busy or fewer. The machine was the same kind 
 EPYC with 8 MiB of L3 cache); we did not find why it ran slower, and the pending list keeps the
 CI time with this run's figure.
 
+A fourth fresh-clone ``.ci/run``, of commit 386db42 (2026-12-25), after the sixth supply current
+attempt (the redrawn column, the isolated sense amplifier, the new read timer), took 85.1 min:
+the spec check 76.9 min and the planted faults 7.1 min. It ended in failure, because the patch of
+the planted fault kick_plate_wrong_tap no longer applied to the write driver whose MIM lines had
+changed; every row but supply_current was met, and the other two macro faults and the column's
+fault were caught. The patch was remade against the new write driver in the next commit, and the
+fault was checked by running the model bench on a patched copy, where write_ber is missed at
+three of its four points (see the design failure notes, Planted fault patch out of date). No later whole CI run was made in the session. The runs took,
+from each run folder's files: array 22.3 to 28.7 min, array_100mhz 23.6 and 23.9 min, offset
+1.7 to 2.4 min a sample (80 CPU minutes for 40 samples, against 45 before the isolation pair),
+model 3.6 to 4.6 min, current 9.1 min, boost 1.4 to 1.9 min, disturb 4.5 and 5.0 min, sequencer
+1.7 to 3.4 min, decoder 1.2 to 1.4 min, restore 1.3 to 1.4 min, about 430 CPU minutes in all for
+the spec check.
+
 The array runs set the floor: ten of them (eight at 50 MHz, two at 100 MHz) take 178 of the spec
 check's 313 CPU minutes, and the spec check ran within 2 min of that total over six slots. The
 planted faults run after it, one at a time, and the model fault's four runs (up to 6.5 min) set

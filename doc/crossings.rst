@@ -8,6 +8,11 @@ to the signed-off ones). Every figure below is from that run, with the sequencer
 kit cells and bit 15 extracted where a bench holds the column. The precharge and sense amplifier
 benches (``restore`` and ``offset_latch``) hold no column and are schematic.
 
+These runs are of the design before the sixth supply current attempt. The column has since been
+redrawn, Cb and Cg re-centred, the sense amplifier isolated and the read timer and replica row
+changed, and the crossings have not been run again on that design, so the table below describes
+the earlier macro.
+
 .. list-table::
    :header-rows: 1
 

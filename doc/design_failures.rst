@@ -876,3 +876,30 @@ and not a droop before it.
 
 Fix: the window ends where PRE_B leaves 90% of VDD, before any precharge device conducts. The
 limit is unchanged.
+
+Unassisted writes further above the supply on the redrawn column
+----------------------------------------------------------------
+
+The ``boost`` bench of the fresh-clone CI run of 386db42 gives a largest unassisted gate-source
+voltage of 2.12 to 2.14 V at 1.95 V (2.03 to 2.05 V before the column was redrawn), across the
+hold PMOS whose gate is the write driver's inverted data node. That node is driven by a minimum
+inverter, and the extraction of the redrawn column couples it by 1.35 fF to hold_bl and 1.18 fF
+to WE, which both switch as a write starts, so it now dips about 0.19 V below ground. ASSIST low keeps every device within
+1.95 V only up to about 1.77 V, against 1.85 V before.
+
+Fix: not made. The node's coupling must be found in the extraction and the node shielded or its
+inverter strengthened, and the datasheet states the lower supply meanwhile.
+
+Planted fault patch out of date
+-------------------------------
+
+The fresh-clone CI run of 386db42 failed in its planted faults: the patch of
+kick_plate_wrong_tap carries the write driver's MIM lines as context, and those lines changed
+when Cb and Cg were re-centred, so the patch no longer applied. Every fault patch had been checked
+against the layout script, but this one, which touches only the write driver's netlist, was not.
+
+Fix: the patch was remade against the present write driver, and every patch in tests/faults now
+applies to the tree (``patch --dry-run`` on a copy). On a copy with the remade patch,
+``signoff sim signoff/finassist.toml model --corner ss_cold,fs_cold --at temp=-40,85`` misses
+write_ber at three of its four points (4.3e-5 at fs_cold, 85 C, 8.2e-7 at fs_cold, -40 C, and
+4.0e-9 at ss_cold, 85 C), so the fault is caught. That run was made alone, not in a whole CI run.

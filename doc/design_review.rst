@@ -375,7 +375,8 @@ the redrawn column (bit 15 extracted), and the fresh-clone CI run named in doc/b
      - CI is over its time budget (57.8 and 65.1 min against 60).
      - Degrades margin
      - No gate is eased and no met row leaves CI; time comes from the runs themselves.
-     - Timed fresh-clone CI, recorded in doc/budgets.rst. Run: CI_FINAL. No gate was eased and
+     - Timed fresh-clone CI, recorded in doc/budgets.rst. Run: the fresh-clone run of 386db42 took 85.1 min (spec check
+       76.9 min) and failed on an out-of-date fault patch, fixed in the next commit. No gate was eased and
        no met row left CI, and ci_time stays in signoff/pending.
 
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up

@@ -148,7 +148,11 @@ Results
 
 The figures below are from ``signoff sim signoff/finassist.toml model`` at each point, with seven
 model runs at once on the 8-core machine, at commit 2729be3 (2026-12-25). Every seed is fixed,
-so the figures repeat exactly; the fresh-clone CI run named in the README gave the same. The
+so the figures repeat exactly, and the fresh-clone CI run of a3d4ad8 gave the same. Those runs
+are of the write path before the column was redrawn and Cb and Cg re-centred. The fresh-clone CI
+run of 386db42, on the redrawn column, gives the figures that the README lists (nearest failure
+point 9.09 sigma at fs_cold, 85 C, against 8.96 sigma here), and the tables below were not
+remade from it. The
 error rates are the model's, summed over both write directions, and each bracket is the interval
 over the threshold sigmas' sampling error. The distance is that of the nearer direction.
 

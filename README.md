@@ -74,41 +74,42 @@ rules with no error and match their schematics in LVS (signoff/column.toml).
 ## Results
 
 Every figure below was made by `signoff run` in `make test`, run by `.ci/run` from a fresh
-clone of commit a3d4ad8 (2026-12-25), with the sequencer synthesised to kit cells and simulated
+clone of commit 386db42 (2026-12-25), with the sequencer synthesised to kit cells and simulated
 as transistors, bit 15 extracted from the drawn column and bits 0 to 14 schematic, unless the
-row says otherwise. Every figure that does not come from the error model is the same as in the
-two fresh-clone runs before the model was repaired (commits 5e0e0f1 and bed607b). The run took
-96.5 min, far over the 60 min budget, because every bench ran about 1.6 times slower than in
-those runs (doc/budgets.rst). The full corner table is written to
-build/signoff/finassist/spec/table.md. signoff's table calls the macro rows "met on the
-schematic", because every block but bit 15 is schematic there.
+row says otherwise. That run failed in its planted faults, because one fault's patch no longer
+applied to the re-centred write driver; the patch was remade in the next commit, and no whole
+run of the fixed commit was made (doc/budgets.rst). The full corner table is written to build/signoff/finassist/spec/table.md.
+signoff's table calls the macro rows "met on the schematic", because every block but bit 15 is
+schematic there.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | typical_patterns | 0 bit errors | 0 | array, tt 1.8 V |
 | patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V |
-| read_access | at most 4.0 ns | 1.69 ns (-40 C), 1.43 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C |
-| boost_window | -0.40 to -0.15 V | -0.200 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
-| disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb (one column), ff_hot and sf_hot |
-| sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), with SAE fired by the read timer (0.13 ns edge) | offset, on the column, tt, 40 mismatch samples |
-| supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met (sequencer 0.113, decoder and read timer 0.068, columns 0.198); 0.317 mA with ASSIST low | current, tt, 100 MHz |
-| column_boost_window (column alone) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
-| read_split (project row) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) at 1.4 V, 289 mV (ff_hot) and 371 mV (sf_hot) at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
+| read_access | at most 4.0 ns | 3.01 ns (-40 C), 2.41 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C |
+| boost_window | -0.40 to -0.15 V | -0.202 V (ss_cold, 1.4 V) to -0.342 V (ff_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
+| disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.945 V and 1.947 V | disturb (one column), ff_hot and sf_hot |
+| sense_offset | sigma at most 12 mV | 6.24 mV (mean +4.6 mV), with ISO and SAE from the read timer | offset, on the column, tt, 40 mismatch samples |
+| supply_current | at most 0.3 mA | 0.370 mA with ASSIST high, not met (sequencer 0.111, decoder and read timer 0.080, columns 0.178); 0.307 mA with ASSIST low | current, tt, 100 MHz |
+| column_boost_window (column alone) | -0.40 to -0.15 V | -0.205 V (ss_cold, 1.4 V) to -0.351 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
+| read_split (project row) | at least 150 mV | 297 mV (ff_hot) to 805 mV (ss_cold) at 1.4 V, 422 mV (ff_hot) and 529 mV (sf_hot) at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
+| iso_before_sae (project row) | at least 0 ns | 0.131 ns (ff_hot) to 0.278 ns (ss_cold), ISO at 90% of VDD to SAE at 10% on bit 15 | array, every corner at 1.4 V |
+| bitline_droop (project row) | at most 50 mV | 10.6 mV (ss_cold) to 37.4 mV (ff_hot), the high bitline of bit 15 from the SAE rise to PRE_B leaving 90% of VDD | array, every corner at 1.4 V |
 | wordline_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
 | patterns_1v95 (project row) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V |
 | patterns_100mhz (project row) | 0 bit errors | 0 at ss_cold and fs_cold | array_100mhz, ss_cold and fs_cold with their supply raised to 1.8 V, 100 MHz |
-| precharge_restore (project row) | at most 3.5 ns | 0.62 to 2.44 ns (ss_cold) | restore (the column kicked by its own write driver, the real sequencer on PRE_B), every corner |
+| precharge_restore (project row) | at most 3.5 ns | 0.57 to 2.03 ns (ss_cold) | restore (the column kicked by its own write driver, the real sequencer on PRE_B), every corner |
 | sae_pulses (project row) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V |
 | current_reads (project row) | 0 bit errors | 0 over eleven reads, assisted and unassisted writes | current, tt, 100 MHz |
-| boost_release (project row) | at least 0.1 ns | 0.55 ns (ff_hot, 1.95 V) to 1.49 ns (sf_hot, 1.4 V), WL15 below 10% of VDD at bit 15 to the plate's rise | boost, every corner at 1.4 and 1.95 V |
-| data_before_write_enable (project row) | at least 0 ns | 0.069 ns (ff_hot, 1.95 V) to 0.214 ns (ss_cold, 1.4 V), DIN settled at bit 15 before WE | boost, every corner at 1.4 and 1.95 V |
+| boost_release (project row) | at least 0.1 ns | 0.51 ns (ff_hot, 1.95 V) to 1.41 ns (sf_hot, 1.4 V), WL15 below 10% of VDD at bit 15 to the plate's rise | boost, every corner at 1.4 and 1.95 V |
+| data_before_write_enable (project row) | at least 0 ns | 0.056 ns (ff_hot, 1.95 V) to 0.150 ns (ss_cold, 1.4 V), DIN settled at bit 15 before WE | boost, every corner at 1.4 and 1.95 V |
 | sequencer_order, _pulses, _glitches, _data (project rows) | 0 | 0 at every corner | sequencer, every corner |
 | decoder_rows, decoder_pulses (project rows) | 0 | 0 at every corner | decoder, every corner |
-| write_ber | at most 1e-9 | below 1e-9 at every run: the nearest failure point over both write directions lies 8.96 sigma out at fs_cold, 85 C (8.77 to 9.16 sigma over the 95% interval of the threshold sigmas) and 10.2 to 13.8 sigma at the other three; an extrapolation of the kit's Gaussian mismatch, from the model | model, ss_cold and fs_cold at -40 and 85 C |
-| mpfp_agreement | at most 20 mV | 0.5 to 3.5 mV, model against schematic transistors | model, the same four runs |
-| mc_is_agreement | 0.5 to 2.0 | 0.970 to 0.991, at a cell supply of 0.96 to 1.05 V, from the model | model, the same four runs |
-| write_ber_1v3 (stretch) | at most 1e-9 | below 1e-9: 12.3 sigma (-40 C) and 10.6 sigma (85 C), from the model | model, ss_cold at 1.3 V |
-| write_ber_no_assist (stretch) | at most 1e-9 | 1.0e-12 (-40 C, 7.02 sigma) and 1.5e-10 (85 C, 6.36 sigma) at ss_cold, both write directions, from the model; at fs_cold, where it is not judged, 7.8e-7 and 2.3e-5 | model, ss_cold |
+| write_ber | at most 1e-9 | below 1e-9 at every run: the nearest failure point over both write directions lies 9.09 sigma out at fs_cold, 85 C (8.90 to 9.30 sigma over the 95% interval of the threshold sigmas) and 10.6 to 13.8 sigma at the other three; an extrapolation of the kit's Gaussian mismatch, from the model | model, ss_cold and fs_cold at -40 and 85 C |
+| mpfp_agreement | at most 20 mV | 1.5 to 4.5 mV, model against schematic transistors (14.5 mV at ss_cold, -40 C, 1.3 V) | model, the same four runs |
+| mc_is_agreement | 0.5 to 2.0 | 0.977 to 1.020, at a cell supply of 0.92 to 1.03 V, from the model | model, the same four runs |
+| write_ber_1v3 (stretch) | at most 1e-9 | below 1e-9: 12.0 sigma (-40 C) and 10.8 sigma (85 C), from the model | model, ss_cold at 1.3 V |
+| write_ber_no_assist (stretch) | at most 1e-9 | 8.1e-13 (-40 C, 7.11 sigma) and 1.8e-10 (85 C, 6.36 sigma) at ss_cold, both write directions, from the model; at fs_cold, where it is not judged, 6.6e-7 and 2.6e-5 | model, ss_cold |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic (Icarus testbench, kit cell models, delay cell 0.45 and 0.68 ns) |
 | sequencer_reset | 0 unknown outputs | 0 over twelve release points | reset (Icarus) |
 | flow_route | 0 violations | 0 | flow (stock OpenROAD flow, sky130hd) |
@@ -123,22 +124,25 @@ over the sampling error of the threshold sigmas (4000 copies of each device). Th
 the distance rather than the rate. The datasheet is doc/datasheet.md.
 
 Rows that are not met are listed in signoff/pending. The supply current misses its limit after
-five recorded attempts (doc/design_failures.rst, Supply current over its limit). The energy ledger
-of a write and a read, block by block and net by net, is doc/energy_ledger.rst.
+six recorded attempts and is out of reach for this architecture (doc/design_failures.rst, Supply
+current over its limit). The energy ledger of a write and a read, block by block and net by net,
+with each lever of the sixth attempt measured on its own, is doc/energy_ledger.rst. The pending
+list also holds the column's bitline capacitance (17.1 and 17.4 fF against 16 fF) and area
+(851 um2 against the 640 um2 goal).
 
 Outside sign-off:
 
 - A cell whose pass gate and pull-down on the discharging side were both shifted to 3.5 sigma of
   low read current (threshold sigma 58.4 mV and 23.8 mV, from the gate-voltage method that the error
   model used before; the kit's ``delvto`` sigmas are 55.9 and 24.1 mV, so the shifts are 3.7 and
-  3.5 sigma of those)
-  read correctly at 1.4 V on the present read path, with a split at SAE of 221 mV at ss_cold,
-  126 mV at fs_cold and 113 mV at ff_hot (`signoff sim signoff/finassist.toml weak_read
-  --schematic --corner C --at vdd=1.4`, one run at each corner, 2026-12-24). The shifts are set on
-  the schematic column's device names, so bit 15 is the schematic column there, with the drawn
+  3.5 sigma of those) read correctly at 1.4 V on the present read path, with a split at SAE of
+  361 mV at ss_cold, 205 mV at fs_cold and 217 mV at ff_hot, and 353, 184 and 197 mV on the quad's
+  gates when ISO cuts them off (`signoff sim signoff/finassist.toml weak_read --schematic --corner
+  C --at vdd=1.4`, one run at each corner on commit c307848, 2026-12-25). The shifts are set on the
+  schematic column's device names, so bit 15 is the schematic column there, with the drawn
   column's extracted wiring (column_wires) connected to its nets; the drawn devices' own
-  parasitics are not in that run. The weak cell's split is below the 150 mV that the read_split
-  row asks of a typical cell; it is about 15 sigma of the sense amplifier's offset (7.52 mV).
+  parasitics are not in that run. The weak cell's quad split is about 30 sigma of the sense
+  amplifier's offset (6.24 mV).
 - The block benches at the crossings of the supply and temperature ranges are in doc/crossings.rst.
 
 ## Tools and commands
@@ -154,7 +158,7 @@ pending list.
 |---|---|
 | `make typ` | synthesises the sequencer, draws the column, then writes and reads both patterns on the transistor macro at typical and prints the bit errors |
 | `make test` | the test command: the Python tests, `signoff run -j 6` on each configuration in signoff/, and the pending list |
-| `make layout` | draws the column into build/layout/column.gds |
+| `make layout` | draws the column and the cell of two columns into build/layout/ |
 | `make tables` | gm/ID and delay tables of the five corners in tables/ |
 | `make sequencer` | the sequencer netlist in build/sequencer/ |
 | `make crossings` | the block benches at the crossing corners of sweeps/crossings.toml, outside sign-off |

@@ -56,17 +56,18 @@ the sign-off run):
 
 | Supply | Assisted Vgs | Assisted Vgd | Assisted forward Vbs | Unassisted Vgs | Unassisted forward Vbs |
 |---|---|---|---|---|---|
-| 1.4 V | 1.67 to 1.72 V | 1.63 to 1.71 V | 0.28 to 0.32 V | 1.46 to 1.54 V | 0.06 to 0.14 V |
-| 1.95 V | 2.29 to 2.38 V | 2.24 to 2.30 V | 0.36 to 0.45 V | 2.03 to 2.05 V | 0.08 to 0.10 V |
+| 1.4 V | 1.63 to 1.69 V | 1.60 to 1.64 V | 0.25 to 0.30 V | 1.53 to 1.56 V | 0.12 to 0.16 V |
+| 1.95 V | 2.29 to 2.36 V | 2.24 to 2.30 V | 0.36 to 0.43 V | 2.12 to 2.14 V | 0.17 to 0.19 V |
 
 The largest assisted gate-source voltage is the write driver's pull-down on the kicked bitline
 (gate at VDD, source on NBL), and the largest forward body-source voltage is the NBL clamp, since
-NBL goes 0.1 V below the bitline. With ASSIST low the largest voltage is about 0.1 V above the
-supply, from WE coupling into the write driver's inverted data node, so ASSIST low keeps every
-device inside 1.95 V for supplies up to about 1.85 V, and not at 1.95 V. Reliability under these
-voltages has not been evaluated. The forward current of the junctions on the kicked bitline and
-NBL is 0.040 uA per column at ff_hot and 0.039 uA at sf_hot (``disturb`` bench, at the deepest
-kick), against the plan's 1 uA.
+NBL goes 0.1 V below the bitline. With ASSIST low the largest voltage is about 0.19 V above the
+supply, across the hold PMOS whose gate is the write driver's inverted data node, which coupling
+takes below ground on the redrawn column (0.1 V before it was redrawn). ASSIST low therefore keeps
+every device inside 1.95 V only for supplies up to about 1.77 V. Reliability under these voltages
+has not been evaluated. The forward current of the junctions on the kicked bitline and NBL is
+0.037 uA per column at ff_hot and 0.035 uA at sf_hot (``disturb`` bench, at the deepest kick),
+against the plan's 1 uA.
 
 ## Write error rate and the assist
 
@@ -79,10 +80,10 @@ its 95% interval (4000 mismatch copies of each device):
 
 | Corner at 1.4 V | With assist | Without assist |
 |---|---|---|
-| ss_cold, -40 C | 13.8 sigma (13.5 to 14.1) | 7.0 sigma (6.9 to 7.2) |
-| ss_cold, 85 C | 11.6 sigma (11.3 to 11.8) | 6.4 sigma (6.2 to 6.5) |
-| fs_cold, -40 C | 10.2 sigma (9.9 to 10.4) | 4.9 sigma (4.8 to 5.0) |
-| fs_cold, 85 C | 9.0 sigma (8.8 to 9.2) | 4.2 sigma (4.1 to 4.3) |
+| ss_cold, -40 C | 13.8 sigma (13.5 to 14.1) | 7.1 sigma (7.0 to 7.3) |
+| ss_cold, 85 C | 11.6 sigma (11.4 to 11.9) | 6.4 sigma (6.2 to 6.5) |
+| fs_cold, -40 C | 10.6 sigma (10.4 to 10.8) | 5.0 sigma (4.8 to 5.1) |
+| fs_cold, 85 C | 9.1 sigma (8.9 to 9.3) | 4.2 sigma (4.1 to 4.3) |
 
 A distance of 6.0 sigma corresponds to 1e-9 for a single linear failure region. At 9 to 14 sigma
 the written side's pass gate is shifted by 0.44 to 0.74 V, far outside the range over which the
@@ -90,15 +91,15 @@ kit's mismatch model was fitted, so the assisted rate is an extrapolation of the
 mismatch and is given here only as below the limit. It covers the write of 0 and the write of 1,
 summed. The exact rates and their assumptions are in the error model note.
 
-Without assist the rate at 1.4 V is over 1e-9 at fs_cold (2.3e-5 at 85 C) and below it at
-ss_cold (1.5e-10 at 85 C). Raising the supply helps the unassisted write: at fs_cold, 85 C, its
+Without assist the rate at 1.4 V is over 1e-9 at fs_cold (2.6e-5 at 85 C) and below it at
+ss_cold (1.8e-10 at 85 C). Raising the supply helps the unassisted write: at fs_cold, 85 C, its
 hardest point, the model gives 9.2e-9 at 1.6 V and 2.4e-10 at 1.7 V (``make assist-range``,
-both directions). An assisted write, on the other hand, puts more than 1.95 V across some devices
+both directions, run before the column was redrawn). An assisted write, on the other hand, puts more than 1.95 V across some devices
 from about 1.6 V (interpolated between the 1.4 and 1.95 V figures above), while ASSIST low keeps
-them within 1.95 V up to about 1.85 V. ASSIST low is therefore recommended for supplies from
+them within 1.95 V up to about 1.77 V. ASSIST low is therefore recommended for supplies from
 1.7 V up, where its error rate is below 1e-9 at both slow corners (run at 85 C at 1.7 V; at
 -40 C it is below 1e-9 already at 1.6 V). Between 1.6 and 1.7 V neither mode meets both aims,
-and above 1.85 V neither keeps every device within 1.95 V.
+and above 1.77 V neither keeps every device within 1.95 V.
 
 ## Operation
 
@@ -178,7 +179,7 @@ not judged by sign-off.
 ## Results
 
 The figures are from `signoff run` on signoff/finassist.toml (and signoff/column.toml for the
-column row) in `make test`, in a fresh-clone `.ci/run` of commit a3d4ad8 (2026-12-25). The macro benches simulate the synthesised sequencer as kit-cell
+column row) in `make test`, in a fresh-clone `.ci/run` of commit 386db42 (2026-12-25). The macro benches simulate the synthesised sequencer as kit-cell
 transistors, bit 15 from its extracted netlist and bits 0 to 14 as schematic. signoff's own table
 calls these rows met on the schematic, because every block but bit 15 is schematic there. The
 column benches (boost, disturb) hold one column with the real sequencer and row driver, and
@@ -191,39 +192,41 @@ The logic and flow figures are from the Icarus testbenches and the OpenROAD flow
 |---|---|---|---|---|
 | typical_patterns | 0 bit errors | 0 | array, tt 1.8 V | bit 15 extracted |
 | patterns_1v4 | 0 bit errors | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
-| read_access | at most 4.0 ns | 1.69 ns (-40 C), 1.43 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C | bit 15 extracted |
-| boost_window | -0.40 to -0.15 V | -0.200 V (ss_cold, 1.4 V) to -0.346 V (ff_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
-| disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.948 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
-| sense_offset | sigma at most 12 mV | 7.52 mV (mean -1.12 mV), SAE fired by the read timer | offset, tt, 40 mismatch samples | extracted column |
-| write_ber | at most 1e-9 | below 1e-9; nearest failure point 8.96 sigma out at fs_cold, 85 C (8.77 to 9.16 sigma), 10.2 to 13.8 sigma elsewhere, both write directions | model, ss_cold and fs_cold at -40 and 85 C | model |
-| supply_current | at most 0.3 mA | 0.380 mA with ASSIST high, not met; 0.317 mA with ASSIST low | current, tt 1.8 V, 100 MHz | bit 15 extracted |
-| mpfp_agreement | at most 20 mV | 0.5 to 3.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
-| mc_is_agreement | ratio 0.5 to 2.0 | 0.970 to 0.991, at 0.96 to 1.05 V | model, ss_cold and fs_cold at -40 and 85 C | model |
+| read_access | at most 4.0 ns | 3.01 ns (-40 C), 2.41 ns (85 C), set by bit 15 | access, ss_cold at -40 and 85 C | bit 15 extracted |
+| boost_window | -0.40 to -0.15 V | -0.202 V (ss_cold, 1.4 V) to -0.342 V (ff_hot, 1.95 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
+| disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.945 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
+| sense_offset | sigma at most 12 mV | 6.24 mV (mean +4.6 mV), ISO and SAE from the read timer | offset, tt, 40 mismatch samples | extracted column |
+| write_ber | at most 1e-9 | below 1e-9; nearest failure point 9.09 sigma out at fs_cold, 85 C (8.90 to 9.30 sigma), 10.6 to 13.8 sigma elsewhere, both write directions | model, ss_cold and fs_cold at -40 and 85 C | model |
+| supply_current | at most 0.3 mA | 0.370 mA with ASSIST high, not met; 0.307 mA with ASSIST low | current, tt 1.8 V, 100 MHz | bit 15 extracted |
+| mpfp_agreement | at most 20 mV | 1.5 to 4.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
+| mc_is_agreement | ratio 0.5 to 2.0 | 0.977 to 1.020, at 0.92 to 1.03 V | model, ss_cold and fs_cold at -40 and 85 C | model |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic, the sequencer testbench in Icarus, delay cell 0.45 and 0.68 ns | RTL with the kit's cell models |
 | sequencer_reset | 0 unknown outputs | 0, twelve release points | reset, the reset test in Icarus | RTL with the kit's cell models |
 | flow_route | 0 violations | 0 | flow, the stock OpenROAD flow on sky130hd | routed sequencer |
 | flow_setup_slack | at least 0 ns | 0.119 ns (ff_n40C_1v95, 10 ns), 0.810 ns at the slow corners (20 ns) | flow, ss_n40C_1v40, ss_100C_1v40, ff_n40C_1v95, ff_100C_1v95, 5% derate | routed sequencer, extracted parasitics |
 | flow_hold_slack | at least 0 ns | 0.164 ns (ff_100C_1v95) | flow, the same four corners, 5% derate | routed sequencer, extracted parasitics |
-| write_ber_1v3 (stretch) | at most 1e-9 | below 1e-9; 12.3 sigma (-40 C), 10.6 sigma (85 C) | model, ss_cold at 1.3 V, -40 and 85 C | model |
-| write_ber_no_assist (stretch) | at most 1e-9 | 1.0e-12 (-40 C), 1.5e-10 (85 C); 7.8e-7 and 2.3e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
+| write_ber_1v3 (stretch) | at most 1e-9 | below 1e-9; 12.0 sigma (-40 C), 10.8 sigma (85 C) | model, ss_cold at 1.3 V, -40 and 85 C | model |
+| write_ber_no_assist (stretch) | at most 1e-9 | 8.1e-13 (-40 C), 1.8e-10 (85 C); 6.6e-7 and 2.6e-5 at fs_cold, not judged | model, ss_cold with the boost off, -40 and 85 C | model |
 | patterns_1v95 (project) | 0 bit errors | 0 at ff_hot and sf_hot | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
 | patterns_100mhz (project) | 0 bit errors | 0 at ss_cold and fs_cold | array_100mhz, ss_cold and fs_cold at 1.8 V, 100 MHz | bit 15 extracted |
 | wordline_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
-| read_split (project) | at least 150 mV | 176 mV (ff_hot) to 472 mV (ss_cold) | array, every corner at 1.4 V | bit 15 extracted |
-| read_split_1v95 (project) | at least 150 mV | 289 mV (ff_hot) and 371 mV (sf_hot) | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
-| precharge_restore (project) | at most 3.5 ns | 0.62 to 2.44 ns (ss_cold) | restore, every corner | extracted column |
+| read_split (project) | at least 150 mV | 297 mV (ff_hot) to 805 mV (ss_cold) | array, every corner at 1.4 V | bit 15 extracted |
+| read_split_1v95 (project) | at least 150 mV | 422 mV (ff_hot) and 529 mV (sf_hot) | array, ff_hot and sf_hot at 1.95 V | bit 15 extracted |
+| precharge_restore (project) | at most 3.5 ns | 0.57 to 2.03 ns (ss_cold) | restore, every corner | extracted column |
 | sae_pulses (project) | 0 extra pulses | 0 at every corner | array, every corner at 1.4 V | bit 15 extracted |
 | current_reads (project) | 0 bit errors | 0 | current, tt 1.8 V, 100 MHz | bit 15 extracted |
-| boost_release (project) | at least 0.1 ns | 0.55 ns (ff_hot, 1.95 V) to 1.49 ns (sf_hot, 1.4 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
-| data_before_write_enable (project) | at least 0 ns | 0.069 to 0.214 ns | boost, every corner at 1.4 and 1.95 V | extracted column |
+| boost_release (project) | at least 0.1 ns | 0.51 ns (ff_hot, 1.95 V) to 1.41 ns (sf_hot, 1.4 V) | boost, every corner at 1.4 and 1.95 V | extracted column |
+| data_before_write_enable (project) | at least 0 ns | 0.056 to 0.150 ns | boost, every corner at 1.4 and 1.95 V | extracted column |
 | sequencer_order, _pulses, _glitches, _data (project) | 0 | 0 at every corner | sequencer, every corner | schematic (kit cells) |
 | decoder_rows, decoder_pulses (project) | 0 | 0 at every corner | decoder, every corner | schematic |
-| column_boost_window (project) | -0.40 to -0.15 V | -0.204 V (ss_cold, 1.4 V) to -0.363 V (ff_hot, 1.95 V) | column_boost, every corner at 1.4 and 1.95 V | extracted column alone |
+| column_boost_window (project) | -0.40 to -0.15 V | -0.205 V (ss_cold, 1.4 V) to -0.351 V (ff_hot, 1.95 V) | column_boost, every corner at 1.4 and 1.95 V | extracted column alone |
+| iso_before_sae (project) | at least 0 ns | 0.131 ns (ff_hot) to 0.278 ns (ss_cold) | array, every corner at 1.4 V | bit 15 extracted |
+| bitline_droop (project) | at most 50 mV | 10.6 mV (ss_cold) to 37.4 mV (ff_hot) | array, every corner at 1.4 V | bit 15 extracted |
 
-The supply current misses its limit after five recorded attempts (Design failures, Supply current
-over its limit). The macro's current is 0.113 mA in the sequencer, 0.068 mA in the decoder and
-read timer, and 0.198 mA in the columns; the Energy ledger note splits a write and a read
-net by net.
+The supply current misses its limit after six recorded attempts and is out of reach for this
+architecture (Design failures, Supply current over its limit). The macro's current is 0.111 mA in
+the sequencer, 0.080 mA in the decoder and read timer, and 0.178 mA in the columns; the Energy
+ledger note splits a write and a read net by net.
 
 ## Waveforms
 
