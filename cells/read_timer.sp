@@ -42,12 +42,12 @@ XWNB rblb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.
 XWPB rblb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ write hold
 XSI rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isolation pair device, held off
 XSIB rblb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isolation pair device, held off
-Crbl rbl vss 8f $ wire of the shorter column's bitline, estimated until its extraction
-Crblb rblb vss 8f $ wire of the shorter column's bitline, estimated until its extraction
+Crbl rbl vss 9.2f $ bitline wiring, as extracted from the drawn column (column_wires)
+Crblb rblb vss 9.4f $ bitline wiring, as extracted from the drawn column (column_wires)
 
 * TRIP
 * The replica bitline itself is the kill (rbl, kill_b at the decoder's enable gate), so the read
-* wordline ends two gates after the trip. trip only starts SAE.
+* wordline ends two gates after the trip. trip only starts ISO and then SAE.
 XTP trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trips above VDD/2 against the minimum NMOS
 XTN trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, releases the trip once the precharge is on
 
@@ -84,6 +84,6 @@ XEN1 sae_b iso_d2 sae_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 XEN2 sae_m rden vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rden ends SAE at once
 XEP1 sae_b iso_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XEP2 sae_b rden vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends SAE one stage after rden, ahead of ISO
-XDP sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ SAE 209 fF of sense amplifiers and wire: rise 0.28 ns at ss_cold
-XDN sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ SAE 209 fF: fall 0.29 ns at ss_cold
+XDP sae sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ SAE about 180 fF of sense amplifiers and wire (ledger, tt): rise under 0.3 ns at ss_cold
+XDN sae sae_b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fall under 0.3 ns at ss_cold
 .ends read_timer

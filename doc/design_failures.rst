@@ -748,8 +748,8 @@ about ten times faster than any closing path of the same depth can act. A replic
 mid-rail would keep the 16 um kill gate and the trip inverter conducting, and a slower replica
 would delay the kill, which costs far more charge in the sixteen columns.
 
-Fix: none. Only the replica bitline's wire follows the shorter column (8 fF against 17.9 fF),
-which saves about 0.06 pJ a read at tt.
+Fix: none. Only the replica bitline's wire follows the shorter column (first an 8 fF estimate,
+then 9.2 fF as extracted, against 17.9 fF), which saves about 0.06 pJ a read at tt.
 
 Data latches too late at ss_cold
 --------------------------------
