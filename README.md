@@ -77,8 +77,8 @@ Every figure below was made by `signoff run` in `make test`, run by `.ci/run` fr
 clone of commit 386db42 (2026-12-25), with the sequencer synthesised to kit cells and simulated
 as transistors, bit 15 extracted from the drawn column and bits 0 to 14 schematic, unless the
 row says otherwise. That run failed in its planted faults, because one fault's patch no longer
-applied to the re-centred write driver; the patch was remade in the next commit, and no whole
-run of the fixed commit was made (doc/budgets.rst). The full corner table is written to build/signoff/finassist/spec/table.md.
+applied to the re-centred write driver; the patch was remade in the next commit, and the
+verdict of a later run is not recorded here (doc/budgets.rst). The full corner table is written to build/signoff/finassist/spec/table.md.
 signoff's table calls the macro rows "met on the schematic", because every block but bit 15 is
 schematic there.
 
