@@ -109,9 +109,9 @@ the planted fault kick_plate_wrong_tap no longer applied to the write driver who
 changed; every row but supply_current was met, and the other two macro faults and the column's
 fault were caught. The patch was remade against the new write driver in the next commit, and the
 fault was checked by running the model bench on a patched copy, where write_ber is missed at
-three of its four points (see the design failure notes, Planted fault patch out of date). A fresh-clone run of 2b935e8 (the remade patch and the
-replica bitline's extracted wire) was started afterwards; it had passed the Python tests and the
-column's sign-off when this note was written, and its verdict is not recorded here. The runs took,
+three of its four points (see the design failure notes, Planted fault patch out of date). The CI run of e9792d8 at its
+landing (the remade patch, the replica bitline's extracted wire and documents) passed in 87.9 min.
+The runs of 386db42 took,
 from each run folder's files: array 22.3 to 28.7 min, array_100mhz 23.6 and 23.9 min, offset
 1.7 to 2.4 min a sample (80 CPU minutes for 40 samples, against 45 before the isolation pair),
 model 3.6 to 4.6 min, current 9.1 min, boost 1.4 to 1.9 min, disturb 4.5 and 5.0 min, sequencer

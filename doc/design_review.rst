@@ -378,6 +378,12 @@ the redrawn column (bit 15 extracted), and the fresh-clone CI run named in doc/b
      - Timed fresh-clone CI, recorded in doc/budgets.rst. Run: the fresh-clone run of 386db42 took 85.1 min (spec check
        76.9 min) and failed on an out-of-date fault patch, fixed in the next commit. No gate was eased and
        no met row left CI, and ci_time stays in signoff/pending.
+   * - 35
+     - At sf, 1.4 V, -40 C, 50 MHz, the kit cells' layout parasitics delay the precharge to the
+       low phase's end, and accesses fail.
+     - Outside sign-off corners
+     - README and datasheet narrow the range.
+     - Not fixed, documented as failing.
 
 No feedback amplifier or self-biased block exists in the macro, so no stability or start-up
 row applies.

@@ -2,9 +2,11 @@
 
 finassist is a 16-word by 16-bit 6T SRAM macro in SKY130 with a negative-bitline write assist. It is
 the register file and scratch memory of a low-voltage microcontroller core, and it writes and reads
-from 1.4 to 1.95 V and -40 to 85 C. Every device is a 1.8 V device (nfet_01v8, pfet_01v8). On a write
-the low bitline is kicked below ground by a cap_mim_m3_1 flying capacitor, with the kick ratio set
-MIM against MIM so that it holds between -0.15 and -0.40 V over the capacitor corners.
+from 1.4 to 1.95 V and -40 to 85 C at the corners of its sign-off. At sf, 1.4 V and -40 C it fails
+at 50 MHz when the sequencer's kit cells are simulated with their layout parasitics. Every device
+is a 1.8 V device (nfet_01v8, pfet_01v8). On a write the low bitline is kicked below ground by a
+cap_mim_m3_1 flying capacitor, with the kick ratio set MIM against MIM so that it holds between
+-0.15 and -0.40 V over the capacitor corners.
 
 ```
  CLK RST_N CEN WEN ASSIST A[3:0] D[15:0]
@@ -76,9 +78,13 @@ rules with no error and match their schematics in LVS (signoff/column.toml).
 Every figure below was made by `signoff run` in `make test`, run by `.ci/run` from a fresh
 clone of commit 386db42 (2026-12-25), with the sequencer synthesised to kit cells and simulated
 as transistors, bit 15 extracted from the drawn column and bits 0 to 14 schematic, unless the
-row says otherwise. That run failed in its planted faults, because one fault's patch no longer
-applied to the re-centred write driver; the patch was remade in the next commit, and the
-verdict of a later run is not recorded here (doc/budgets.rst). The full corner table is written to build/signoff/finassist/spec/table.md.
+row says otherwise. The sequencer's kit cells are simulated from the kit's SPICE netlists, which
+carry no junction areas and no layout parasitics, so on silicon the edges that the delay cells
+time, CLK to Q and the sequencer's share of the supply current come later or higher than given.
+That run failed in its planted faults, because one fault's patch no longer applied to the
+re-centred write driver. The patch was remade in the next commit, and the CI run of e9792d8 at
+its landing passed in 87.9 min (doc/budgets.rst). The full corner table is written to
+build/signoff/finassist/spec/table.md.
 signoff's table calls the macro rows "met on the schematic", because every block but bit 15 is
 schematic there.
 
@@ -90,7 +96,7 @@ schematic there.
 | boost_window | -0.40 to -0.15 V | -0.202 V (ss_cold, 1.4 V) to -0.342 V (ff_hot, 1.95 V) | boost (one column with the real periphery), every corner at 1.4 and 1.95 V |
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.945 V and 1.947 V | disturb (one column), ff_hot and sf_hot |
 | sense_offset | sigma at most 12 mV | 6.24 mV (mean +4.6 mV), with ISO and SAE from the read timer | offset, on the column, tt, 40 mismatch samples |
-| supply_current | at most 0.3 mA | 0.370 mA with ASSIST high, not met (sequencer 0.111, decoder and read timer 0.080, columns 0.178); 0.307 mA with ASSIST low | current, tt, 100 MHz |
+| supply_current | at most 0.3 mA | 0.370 mA with ASSIST high, not met (sequencer 0.111, decoder and read timer 0.080, columns 0.178); 0.307 mA with ASSIST low; kit cells without layout parasitics, so higher on silicon | current, tt, 100 MHz |
 | column_boost_window (column alone) | -0.40 to -0.15 V | -0.205 V (ss_cold, 1.4 V) to -0.351 V (ff_hot, 1.95 V) | column_boost, signoff/column.toml, every corner at 1.4 and 1.95 V |
 | read_split (project row) | at least 150 mV | 297 mV (ff_hot) to 805 mV (ss_cold) at 1.4 V, 422 mV (ff_hot) and 529 mV (sf_hot) at 1.95 V | array, every corner at 1.4 V, ff_hot and sf_hot at 1.95 V |
 | iso_before_sae (project row) | at least 0 ns | 0.131 ns (ff_hot) to 0.278 ns (ss_cold), ISO at 90% of VDD to SAE at 10% on bit 15 | array, every corner at 1.4 V |

@@ -40,6 +40,11 @@ be tied to one voltage, because no other arrangement has been simulated.
 | CLK frequency at 1.8 V | | | 100 | MHz |
 | CLK duty cycle | | 50 | | % |
 
+These conditions hold at the corners of the sign-off (tt, ss_cold, fs_cold, ff_hot and sf_hot).
+At sf, 1.4 V and -40 C, writes and reads fail at 50 MHz when the sequencer's kit cells are
+simulated with their layout parasitics, because the delay chain holds the precharge off until the
+end of the low phase.
+
 In the macro and column benches the inputs are driven by kit buffers (sky130_fd_sc_hd__buf_2), they change a
 quarter of the period before the rising edge of CLK, and each Q drives one kit inverter and 10 fF.
 Shorter setup and hold times have not been characterised. The patterns are written and read at
@@ -173,14 +178,19 @@ the read timer, and ISO runs from the read timer to the sense amplifiers. WL is 
 Every time is between 50% crossings, from CLK at the macro pin. They come from the plot_write and
 plot_read runs of sweeps/plots.toml (`make plots`, and the same benches with `--corner tt`): one
 column with the real sequencer, row decoder and read timer as transistors, bit 15 extracted, and
-bits 0 to 14 as gate loads with their extracted wiring. They are characterisation figures and are
-not judged by sign-off.
+bits 0 to 14 as gate loads with their extracted wiring. The sequencer's kit cells are simulated
+from the kit's SPICE netlists, without junction areas or layout parasitics, so on silicon the edges
+that the delay cells time and CLK to Q come later than given.
+They are characterisation figures and are not judged by sign-off.
 
 ## Results
 
 The figures are from `signoff run` on signoff/finassist.toml (and signoff/column.toml for the
-column row) in `make test`, in a fresh-clone `.ci/run` of commit 386db42 (2026-12-25). The macro benches simulate the synthesised sequencer as kit-cell
-transistors, bit 15 from its extracted netlist and bits 0 to 14 as schematic. signoff's own table
+column row) in `make test`, in a fresh-clone `.ci/run` of commit 386db42 (2026-12-25). The macro
+benches simulate the synthesised sequencer as kit-cell transistors, bit 15 from its extracted
+netlist and bits 0 to 14 as schematic. The kit cells come from the kit's SPICE netlists, without
+junction areas or layout parasitics, so on silicon the edges that the delay cells time, CLK to Q
+and the sequencer's share of the supply current come later or higher than given. signoff's own table
 calls these rows met on the schematic, because every block but bit 15 is schematic there. The
 column benches (boost, disturb) hold one column with the real sequencer and row driver, and
 the other fifteen columns' gate loads on the control nets. The model rows come from the error
@@ -197,7 +207,7 @@ The logic and flow figures are from the Icarus testbenches and the OpenROAD flow
 | disturb_free | 0 flips | 0 at ff_hot and sf_hot, lowest high node 1.945 V and 1.947 V | disturb, ff_hot and sf_hot | extracted column |
 | sense_offset | sigma at most 12 mV | 6.24 mV (mean +4.6 mV), ISO and SAE from the read timer | offset, tt, 40 mismatch samples | extracted column |
 | write_ber | at most 1e-9 | below 1e-9; nearest failure point 9.09 sigma out at fs_cold, 85 C (8.90 to 9.30 sigma), 10.6 to 13.8 sigma elsewhere, both write directions | model, ss_cold and fs_cold at -40 and 85 C | model |
-| supply_current | at most 0.3 mA | 0.370 mA with ASSIST high, not met; 0.307 mA with ASSIST low | current, tt 1.8 V, 100 MHz | bit 15 extracted |
+| supply_current | at most 0.3 mA | 0.370 mA with ASSIST high, not met; 0.307 mA with ASSIST low; higher on silicon, as the kit cells carry no layout parasitics here | current, tt 1.8 V, 100 MHz | bit 15 extracted |
 | mpfp_agreement | at most 20 mV | 1.5 to 4.5 mV | model, ss_cold and fs_cold at -40 and 85 C | model against schematic transistors |
 | mc_is_agreement | ratio 0.5 to 2.0 | 0.977 to 1.020, at 0.92 to 1.03 V | model, ss_cold and fs_cold at -40 and 85 C | model |
 | sequencer_bench | 0 failures | 0 of 72,104 checks | logic, the sequencer testbench in Icarus, delay cell 0.45 and 0.68 ns | RTL with the kit's cell models |
