@@ -110,7 +110,9 @@ changed; every row but supply_current was met, and the other two macro faults an
 fault were caught. The patch was remade against the new write driver in the next commit, and the
 fault was checked by running the model bench on a patched copy, where write_ber is missed at
 three of its four points (see the design failure notes, Planted fault patch out of date). The CI run of e9792d8 at its
-landing (the remade patch, the replica bitline's extracted wire and documents) passed in 87.9 min.
+landing (the remade patch, the replica bitline's extracted wire and documents) passed in 87.9 min,
+and a fresh-clone run of a79c0bb (2026-12-26, documents only since) passed in 84.6 min, with
+the spec check 75.9 min and the planted faults 7.8 min.
 The runs of 386db42 took,
 from each run folder's files: array 22.3 to 28.7 min, array_100mhz 23.6 and 23.9 min, offset
 1.7 to 2.4 min a sample (80 CPU minutes for 40 samples, against 45 before the isolation pair),

@@ -40,7 +40,8 @@ be tied to one voltage, because no other arrangement has been simulated.
 | CLK frequency at 1.8 V | | | 100 | MHz |
 | CLK duty cycle | | 50 | | % |
 
-These conditions hold at the corners of the sign-off (tt, ss_cold, fs_cold, ff_hot and sf_hot).
+The supply and temperature range is signed off at five corners (tt, ss_cold, fs_cold, ff_hot and
+sf_hot), each at its own process, supply and temperature.
 At sf, 1.4 V and -40 C, writes and reads fail at 50 MHz when the sequencer's kit cells are
 simulated with their layout parasitics, because the delay chain holds the precharge off until the
 end of the low phase.
